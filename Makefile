@@ -1,0 +1,29 @@
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out signoff/%.limits.toml signoff/scratch_%.toml,$(CONFIGS))
+
+.PHONY: all build convert test pytest signoff pending clean
+
+all: build
+
+include rtl/rtl.mk
+include sizing/sizing.mk
+
+build: cosim
+
+convert: build
+	signoff sim signoff/burcyc.toml converter --corner tt
+
+pytest: build
+	python3 -m pytest -q tests
+
+signoff: build
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+pending:
+	@echo "open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
+
+test: pytest signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,89 @@
+* burcyc_ctrl smoke test through d_cosim, three conversions from ideal digits
+.include $ROOT/benches/ctrl_cosim.spice
+
+* logic supply
+vddd vddd 0 {vddd}
+
+* 1.2 MHz clock and reset
+vclk clk_source 0 pulse(0 {vddd} 100n 2n 2n 414.667n 833.333n)
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 1.5u 0 1.502u {vddd})
+rrst rst_source rst_n 50
+
+* digits of +0.3137 V, -0.5021 V and +0.7123 V from an ideal converter on the vdda swing,
+* decided 350 ns into each period, each conversion after a P1 decision opposite to d1
+* that the logic must discard
+vdh dh_source 0 pwl(
++ 0 {vdd} 2117.7n {vdd} 2119.7n 0 2951.0n 0 2953.0n {vdd} 3784.3n {vdd} 3786.3n 0 6284.3n 0
++ 6286.3n {vdd} 7117.7n {vdd} 7119.7n 0 9617.7n 0 9619.7n {vdd} 10451.0n {vdd} 10453.0n 0
++ 12117.7n 0 12119.7n {vdd} 12951.0n {vdd} 12953.0n 0 14617.7n 0 14619.7n {vdd}
++ 15451.0n {vdd} 15453.0n 0 19617.7n 0 19619.7n {vdd} 20451.0n {vdd} 20453.0n 0 21284.3n 0
++ 21286.3n {vdd} 22117.7n {vdd} 22119.7n 0 22951.0n 0 22953.0n {vdd} 25451.0n {vdd}
++ 25453.0n 0 27117.7n 0 27119.7n {vdd} 27951.0n {vdd} 27953.0n 0 32117.7n 0 32119.7n {vdd})
+rdh dh_source dh 50
+vdl dl_source 0 pwl(
++ 0 {vdd} 2117.7n {vdd} 2119.7n 0 2951.0n 0 2953.0n {vdd} 4617.7n {vdd} 4619.7n 0 5451.0n 0
++ 5453.0n {vdd} 7117.7n {vdd} 7119.7n 0 7951.0n 0 7953.0n {vdd} 11284.3n {vdd} 11286.3n 0
++ 12117.7n 0 12119.7n {vdd} 12951.0n {vdd} 12953.0n 0 14617.7n 0 14619.7n {vdd}
++ 18784.3n {vdd} 18786.3n 0 19617.7n 0 19619.7n {vdd} 20451.0n {vdd} 20453.0n 0 21284.3n 0
++ 21286.3n {vdd} 22117.7n {vdd} 22119.7n 0 22951.0n 0 22953.0n {vdd} 31284.3n {vdd}
++ 31286.3n 0 32117.7n 0 32119.7n {vdd})
+rdl dl_source dl 50
+
+* logic
+xctrl clk rst_n dh dl samp conv valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ vddd 0 ctrl_cosim
+
+* loads standing for the drivers' flag latches and the code pins
+csamp samp 0 5f
+cconv conv 0 5f
+cvalid valid 0 10f
+ccode9 code9 0 10f
+ccode8 code8 0 10f
+ccode7 code7 0 10f
+ccode6 code6 0 10f
+ccode5 code5 0 10f
+ccode4 code4 0 10f
+ccode3 code3 0 10f
+ccode2 code2 0 10f
+ccode1 code1 0 10f
+ccode0 code0 0 10f
+
+.option reltol=1e-4
+
+.control
+set num_threads=1
+shell ln -sf $ROOT/build/cosim/burcyc_ctrl_cosim.so ctrl_cosim.so
+save v(vddd) v(samp) v(conv) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4)
++ v(code3) v(code2) v(code1) v(code0)
+tran 1n 33.1u
+let half = v(vddd)[0] / 2
+let period = 1 / 1.2e6
+let high = v(valid) gt half
+
+* read each code while valid is high, away from its edges, or print -1 if it never rose
+let conversion = 1
+* P1 openings that follow each conversion
+foreach opening 11.7677e-6 21.7677e-6 31.7677e-6
+  let window = high * (time gt $opening + 20e-9) * (time lt $opening + period - 20e-9)
+  let code = -1
+  if mean(window) > 0
+    let code = 0
+    foreach bit 9 8 7 6 5 4 3 2 1 0
+      let code = code + 2^$bit * mean((v(code$bit) gt half) * window) / mean(window)
+    end
+  end
+  echo "code_$&conversion = $&code"
+  let conversion = conversion + 1
+end
+echo "expected_1 = 712"
+echo "expected_2 = 190"
+echo "expected_3 = 967"
+
+* rising edges of valid over the run
+let count = length(high)
+let valid_pulses = mean(high[1,count - 1] gt high[0,count - 2]) * (count - 1)
+echo "valid_pulses = $&valid_pulses"
+.endc
+
+.end

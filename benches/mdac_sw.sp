@@ -1,0 +1,258 @@
+mdac switch path resistance through one conversion
+
+.param tclk={1/1.2e6} thalf={tclk/2} tgap=5n twidth={thalf-2*tgap-4n} tend={12*tclk}
+.param vcm=0.85 itest=100u rhold=500
+.csparam tclk={tclk} itest={itest} rhold={rhold}
+
+* supply
+vsupply vdda 0 {vdd}
+
+* references through the pins
+vrefp refp_source 0 1.25
+rrefp refp_source vrefp 50
+crefp vrefp 0 20p
+vrefn refn_source 0 0.45
+rrefn refn_source vrefn 50
+crefn vrefn 0 20p
+vvcm vcm_source 0 {vcm}
+rvcm vcm_source vcm 50
+cvcm vcm 0 20p
+
+* input at the top and bottom of its range
+vinp inp_source 0 1.25
+rinp inp_source vinp 500
+vinn inn_source 0 0.45
+rinn inn_source vinn 500
+
+* ota outputs at vcm while sampling, at vin in transfer, then at one level a period from 0.45 to 1.25 V
+vop op_source 0 pwl(0 0.85 {thalf-4n} 0.85 {thalf+4n} 1.25
++ {2*thalf-4n} 1.25 {2*thalf+4n} 0.45 {4*thalf-4n} 0.45 {4*thalf+4n} 0.65
++ {6*thalf-4n} 0.65 {6*thalf+4n} 0.85 {8*thalf-4n} 0.85 {8*thalf+4n} 1.05
++ {10*thalf-4n} 1.05 {10*thalf+4n} 1.25 {12*thalf-4n} 1.25 {12*thalf+4n} 0.45
++ {14*thalf-4n} 0.45 {14*thalf+4n} 0.65 {16*thalf-4n} 0.65 {16*thalf+4n} 0.85
++ {18*thalf-4n} 0.85 {18*thalf+4n} 1.05 {20*thalf-4n} 1.05 {20*thalf+4n} 1.25
++ {22*thalf-4n} 1.25 {22*thalf+4n} 0.85)
+rop op_source op 50
+von on_source 0 pwl(0 0.85 {thalf-4n} 0.85 {thalf+4n} 0.45
++ {2*thalf-4n} 0.45 {2*thalf+4n} 1.25 {4*thalf-4n} 1.25 {4*thalf+4n} 1.05
++ {6*thalf-4n} 1.05 {6*thalf+4n} 0.85 {8*thalf-4n} 0.85 {8*thalf+4n} 0.65
++ {10*thalf-4n} 0.65 {10*thalf+4n} 0.45 {12*thalf-4n} 0.45 {12*thalf+4n} 1.25
++ {14*thalf-4n} 1.25 {14*thalf+4n} 1.05 {16*thalf-4n} 1.05 {16*thalf+4n} 0.85
++ {18*thalf-4n} 0.85 {18*thalf+4n} 0.65 {20*thalf-4n} 0.65 {20*thalf+4n} 0.45
++ {22*thalf-4n} 0.45 {22*thalf+4n} 0.85)
+ron on_source on 50
+
+* x held near vcm, as the ota loop would
+rholda xa vcm {rhold}
+rholdb xb vcm {rhold}
+
+* flags for sampling and transfer in the first period, then hold and amplify with the dac at +1, -1 and 0 in turn
+* every flag is low for 2*tgap between phases, as in the non-overlap gap
+vins ins_source 0 pulse(0 {vdd} {tgap} 2n 2n {twidth} {2*tend})
+rins ins_source ins 50
+vinsb insb_source 0 pulse({vdd} 0 {tgap} 2n 2n {twidth} {2*tend})
+rinsb insb_source insb 50
+vxo xo_source 0 pulse(0 {vdd} {tgap} 2n 2n {twidth} {2*tend})
+rxo xo_source xo 50
+vxob xob_source 0 pulse({vdd} 0 {tgap} 2n 2n {twidth} {2*tend})
+rxob xob_source xob 50
+vtopx_first topx_first 0 pulse(0 {vdd} {tgap} 2n 2n {twidth} {2*tend})
+vtopx topx_source topx_first pulse(0 {vdd} {thalf+tgap} 2n 2n {twidth} {tclk})
+rtopx topx_source topx 50
+vtopxb_first topxb_first 0 pulse({vdd} 0 {tgap} 2n 2n {twidth} {2*tend})
+vtopxb topxb_source topxb_first pulse(0 {-vdd} {thalf+tgap} 2n 2n {twidth} {tclk})
+rtopxb topxb_source topxb 50
+vtopcm topcm_source 0 pulse(0 {vdd} {tclk+tgap} 2n 2n {twidth} {tclk})
+rtopcm topcm_source topcm 50
+vtopcmb topcmb_source 0 pulse({vdd} 0 {tclk+tgap} 2n 2n {twidth} {tclk})
+rtopcmb topcmb_source topcmb 50
+vcso_first cso_first 0 pulse(0 {vdd} {thalf+tgap} 2n 2n {twidth} {2*tend})
+vcso cso_source cso_first pulse(0 {vdd} {tclk+tgap} 2n 2n {twidth} {tclk})
+rcso cso_source cso 50
+vcsob_first csob_first 0 pulse({vdd} 0 {thalf+tgap} 2n 2n {twidth} {2*tend})
+vcsob csob_source csob_first pulse(0 {-vdd} {tclk+tgap} 2n 2n {twidth} {tclk})
+rcsob csob_source csob 50
+vcfo cfo_source 0 pulse(0 {vdd} {thalf+tgap} 2n 2n {tend-thalf-2*tgap-4n} {2*tend})
+rcfo cfo_source cfo 50
+vcfob cfob_source 0 pulse({vdd} 0 {thalf+tgap} 2n 2n {tend-thalf-2*tgap-4n} {2*tend})
+rcfob cfob_source cfob 50
+vdacp dacp_source 0 pulse(0 {vdd} {3*thalf+tgap} 2n 2n {twidth} {3*tclk})
+rdacp dacp_source dacp 50
+vdacpb dacpb_source 0 pulse({vdd} 0 {3*thalf+tgap} 2n 2n {twidth} {3*tclk})
+rdacpb dacpb_source dacpb 50
+vdacn dacn_source 0 pulse(0 {vdd} {5*thalf+tgap} 2n 2n {twidth} {3*tclk})
+rdacn dacn_source dacn 50
+vdacnb dacnb_source 0 pulse({vdd} 0 {5*thalf+tgap} 2n 2n {twidth} {3*tclk})
+rdacnb dacnb_source dacnb 50
+vdacz dacz_source 0 pulse(0 {vdd} {7*thalf+tgap} 2n 2n {twidth} {3*tclk})
+rdacz dacz_source dacz 50
+vdaczb daczb_source 0 pulse({vdd} 0 {7*thalf+tgap} 2n 2n {twidth} {3*tclk})
+rdaczb daczb_source daczb 50
+
+* switches under test with the capacitor array and the wire loads of the mdac
+xsw vinp vinn vrefp vrefn vcm op on xa xb ta tb bsa bsb bfa bfb
++ ins insb xo xob topx topxb topcm topcmb cfo cfob cso csob dacp dacpb dacn dacnb dacz daczb vdda 0 mdac_sw
+xcaps xa ta bsa bfa xb tb bsb bfb 0 mdac_caps
+cwxa xa 0 10f
+cwxb xb 0 10f
+cwta ta 0 10f
+cwtb tb 0 10f
+cwbsa bsa 0 15f
+cwbsb bsb 0 15f
+cwbfa bfa 0 15f
+cwbfb bfb 0 15f
+cwop op 0 30f
+cwon on 0 30f
+
+* test current into every plate late in each phase, returning through the one closed switch
+iplus_bsa 0 bsa pulse(0 {itest} 150n 5n 5n 95n {thalf})
+iminus_bsa 0 bsa pulse(0 {-itest} 250n 5n 5n 125n {thalf})
+iplus_bsb 0 bsb pulse(0 {itest} 150n 5n 5n 95n {thalf})
+iminus_bsb 0 bsb pulse(0 {-itest} 250n 5n 5n 125n {thalf})
+iplus_bfa 0 bfa pulse(0 {itest} 150n 5n 5n 95n {thalf})
+iminus_bfa 0 bfa pulse(0 {-itest} 250n 5n 5n 125n {thalf})
+iplus_bfb 0 bfb pulse(0 {itest} 150n 5n 5n 95n {thalf})
+iminus_bfb 0 bfb pulse(0 {-itest} 250n 5n 5n 125n {thalf})
+iplus_ta 0 ta pulse(0 {itest} 150n 5n 5n 95n {thalf})
+iminus_ta 0 ta pulse(0 {-itest} 250n 5n 5n 125n {thalf})
+iplus_tb 0 tb pulse(0 {itest} 150n 5n 5n 95n {thalf})
+iminus_tb 0 tb pulse(0 {-itest} 250n 5n 5n 125n {thalf})
+
+.control
+set num_threads=1
+let thalf = tclk/2
+let tstep = 1e-9
+let tstop = 12*tclk
+
+save op on vinp vinn vrefp vrefn vcm xa xb ta tb bsa bsb bfa bfb
+tran $&tstep $&tstop
+linearize
+
+let r_input = 0
+let r_feedback = 0
+let r_top_x = 0
+let r_top_vcm = 0
+let r_cs_output = 0
+let r_cf_output = 0
+let r_dac_vrefp = 0
+let r_dac_vrefn = 0
+let r_dac_vcm = 0
+let digit = 0
+let k = 0
+while k < 24
+  let plus = floor((k*thalf + 245e-9)/tstep)
+  let minus = floor((k*thalf + 375e-9)/tstep)
+  let dbsa = v(bsa)[plus] - v(bsa)[minus]
+  let dbsb = v(bsb)[plus] - v(bsb)[minus]
+  let dbfa = v(bfa)[plus] - v(bfa)[minus]
+  let dbfb = v(bfb)[plus] - v(bfb)[minus]
+  let dta = v(ta)[plus] - v(ta)[minus]
+  let dtb = v(tb)[plus] - v(tb)[minus]
+  let dxa = v(xa)[plus] - v(xa)[minus]
+  let dxb = v(xb)[plus] - v(xb)[minus]
+  let dop = v(op)[plus] - v(op)[minus]
+  let don = v(on)[plus] - v(on)[minus]
+  let dvinp = v(vinp)[plus] - v(vinp)[minus]
+  let dvinn = v(vinn)[plus] - v(vinn)[minus]
+  let dvrefp = v(vrefp)[plus] - v(vrefp)[minus]
+  let dvrefn = v(vrefn)[plus] - v(vrefn)[minus]
+  let dvcm = v(vcm)[plus] - v(vcm)[minus]
+  let even = (k - 2*floor(k/2)) eq 0
+
+  * sampling
+  if k eq 0
+    let r = (dbsa - dvinp)/(2*itest)
+    let r_input = r_input + (r - r_input)*(r gt r_input)
+    let r = (dbfa - dvinp)/(2*itest)
+    let r_input = r_input + (r - r_input)*(r gt r_input)
+    let r = (dbsb - dvinn)/(2*itest)
+    let r_input = r_input + (r - r_input)*(r gt r_input)
+    let r = (dbfb - dvinn)/(2*itest)
+    let r_input = r_input + (r - r_input)*(r gt r_input)
+    * part of the top plate current leaves x through the holding resistor
+    let r = (dxa - dop)/(2*itest - (dxa - dvcm)/rhold)
+    let r_feedback = r_feedback + (r - r_feedback)*(r gt r_feedback)
+    let r = (dxb - don)/(2*itest - (dxb - dvcm)/rhold)
+    let r_feedback = r_feedback + (r - r_feedback)*(r gt r_feedback)
+  end
+
+  * feedback capacitor on the output from transfer on
+  if k gt 0
+    let r = (dbfa - dop)/(2*itest)
+    let r_cf_output = r_cf_output + (r - r_cf_output)*(r gt r_cf_output)
+    let r = (dbfb - don)/(2*itest)
+    let r_cf_output = r_cf_output + (r - r_cf_output)*(r gt r_cf_output)
+  end
+
+  * sampling capacitor on the output in transfer and hold
+  if (k eq 1) | ((k gt 0) & even)
+    let r = (dbsa - dop)/(2*itest)
+    let r_cs_output = r_cs_output + (r - r_cs_output)*(r gt r_cs_output)
+    let r = (dbsb - don)/(2*itest)
+    let r_cs_output = r_cs_output + (r - r_cs_output)*(r gt r_cs_output)
+  end
+
+  * top plates on x except in hold, where they are on vcm
+  if (k eq 0) | (even eq 0)
+    let r = (dta - dxa)/(2*itest)
+    let r_top_x = r_top_x + (r - r_top_x)*(r gt r_top_x)
+    let r = (dtb - dxb)/(2*itest)
+    let r_top_x = r_top_x + (r - r_top_x)*(r gt r_top_x)
+  end
+  if (k gt 0) & even
+    let r = (dta - dvcm)/(2*itest)
+    let r_top_vcm = r_top_vcm + (r - r_top_vcm)*(r gt r_top_vcm)
+    let r = (dtb - dvcm)/(2*itest)
+    let r_top_vcm = r_top_vcm + (r - r_top_vcm)*(r gt r_top_vcm)
+  end
+
+  * dac levels in amplify, +1, -1 and 0 in turn
+  if (k gt 1) & (even eq 0)
+    if digit eq 0
+      let r = (dbsa - dvrefp)/(2*itest)
+      let r_dac_vrefp = r_dac_vrefp + (r - r_dac_vrefp)*(r gt r_dac_vrefp)
+      let r = (dbsb - dvrefn)/(2*itest)
+      let r_dac_vrefn = r_dac_vrefn + (r - r_dac_vrefn)*(r gt r_dac_vrefn)
+    end
+    if digit eq 1
+      let r = (dbsa - dvrefn)/(2*itest)
+      let r_dac_vrefn = r_dac_vrefn + (r - r_dac_vrefn)*(r gt r_dac_vrefn)
+      let r = (dbsb - dvrefp)/(2*itest)
+      let r_dac_vrefp = r_dac_vrefp + (r - r_dac_vrefp)*(r gt r_dac_vrefp)
+    end
+    if digit eq 2
+      let r = (dbsa - dvcm)/(2*itest)
+      let r_dac_vcm = r_dac_vcm + (r - r_dac_vcm)*(r gt r_dac_vcm)
+      let r = (dbsb - dvcm)/(2*itest)
+      let r_dac_vcm = r_dac_vcm + (r - r_dac_vcm)*(r gt r_dac_vcm)
+    end
+    let digit = digit + 1
+    let digit = digit*(digit lt 3)
+  end
+  let k = k + 1
+end
+
+echo "r_input_ohm = $&r_input"
+echo "r_feedback_ohm = $&r_feedback"
+echo "r_top_x_ohm = $&r_top_x"
+echo "r_top_vcm_ohm = $&r_top_vcm"
+echo "r_cs_output_ohm = $&r_cs_output"
+echo "r_cf_output_ohm = $&r_cf_output"
+echo "r_dac_vrefp_ohm = $&r_dac_vrefp"
+echo "r_dac_vrefn_ohm = $&r_dac_vrefn"
+echo "r_dac_vcm_ohm = $&r_dac_vcm"
+let rmax = r_input
+let rmax = rmax + (r_feedback - rmax)*(r_feedback gt rmax)
+let rmax = rmax + (r_top_x - rmax)*(r_top_x gt rmax)
+let rmax = rmax + (r_top_vcm - rmax)*(r_top_vcm gt rmax)
+let rmax = rmax + (r_cs_output - rmax)*(r_cs_output gt rmax)
+let rmax = rmax + (r_cf_output - rmax)*(r_cf_output gt rmax)
+let rmax = rmax + (r_dac_vrefp - rmax)*(r_dac_vrefp gt rmax)
+let rmax = rmax + (r_dac_vrefn - rmax)*(r_dac_vrefn gt rmax)
+let rmax = rmax + (r_dac_vcm - rmax)*(r_dac_vcm gt rmax)
+let tau = rmax*0.5e-12*1e9
+echo "rmax_ohm = $&rmax"
+echo "tau_ns = $&tau"
+.endc
+
+.end

@@ -1,0 +1,76 @@
+* first conversion after a supply ramp from 0 V with the clock running
+.include ../cells/burcyc.spice
+.include ../cells/mdac.spice
+.include $ROOT/benches/ctrl_cosim.spice
+
+.param period=833.333n ramp=5u release={6.5*period+100n} vd=0.3137
+.csparam period={period} release={release} vd={vd}
+
+* supplies ramp together from 0 V
+vdda vdda 0 pwl(0 0 {ramp} {vdd})
+vddd vddd 0 pwl(0 0 {ramp} {vddd})
+
+* clock runs from the start with 2 ns edges, its swing following vddd
+vunit unit 0 pulse(0 1 100n 2n 2n {period/2-2n} {period})
+bclk clk_source 0 v = v(vddd) * v(unit)
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 {release} 0 {release+2n} {vddd})
+rrst rst_source rst_n 50
+
+* references and bias, up before the ramp ends
+vrefp vrefp_source 0 pwl(0 0 {ramp} 1.25)
+rrefp vrefp_source vrefp 50
+crefp vrefp 0 20p
+vrefn vrefn_source 0 pwl(0 0 {ramp} 0.45)
+rrefn vrefn_source vrefn 50
+crefn vrefn 0 20p
+vcm vcm_source 0 pwl(0 0 {ramp} 0.85)
+rcm vcm_source vcm 50
+ccm vcm 0 20p
+ibias 0 ibias pwl(0 0 {ramp} 1u)
+ribias ibias 0 10meg
+
+* dc input through 500 ohm
+vinp vinp_source 0 pwl(0 0 {ramp} {0.85+vd/2})
+rinp vinp_source vinp 500
+vinn vinn_source 0 pwl(0 0 {ramp} {0.85-vd/2})
+rinn vinn_source vinn 500
+
+xdut vinp vinn vrefp vrefn vcm ibias clk samp conv dh dl vdda 0 burcyc
+xctrl clk rst_n dh dl samp conv valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vddd 0 ctrl_cosim
+cvalid valid 0 10f
+ccode9 code9 0 10f
+ccode8 code8 0 10f
+ccode7 code7 0 10f
+ccode6 code6 0 10f
+ccode5 code5 0 10f
+ccode4 code4 0 10f
+ccode3 code3 0 10f
+ccode2 code2 0 10f
+ccode1 code1 0 10f
+ccode0 code0 0 10f
+
+.control
+set num_threads=1
+
+* ngspice lowers trtol to 1 whenever an xspice device is present, which doubles the run time
+set xtrtol=7
+shell ln -sf $ROOT/build/cosim/burcyc_ctrl_cosim.so ctrl_cosim.so
+save v(vddd) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 10n 17.2u
+
+* code while valid is first high, away from its edges
+let last = length(v(vddd)) - 1
+let half = v(vddd)[last] / 2
+meas tran shown when v(valid)=$&half rise=1
+let window = (time gt shown + 30n) * (time lt shown + period - 30n)
+let code = 0
+foreach bit 9 8 7 6 5 4 3 2 1 0
+  let code = code + 2^$bit * (mean((v(code$bit) gt half) * window) / mean(window) gt 0.5)
+end
+let ideal = floor((vd / 0.8 + 1) * 512)
+let error = code - ideal
+echo "startup_code = $&code"
+echo "error_lsb = $&error"
+.endc
+.end

@@ -1,0 +1,110 @@
+.subckt drv_inv a y vdda vss
+xmp y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nmos for equal edges
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends
+
+.subckt drv_nand2 a b y vdda vss
+xmpa y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmpb y b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmna y a n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ doubled for the stack
+xmnb n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends
+
+.subckt drv_nand3 a b c y vdda vss
+xmpa y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmpb y b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmpc y c vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmna y a n1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ tripled for the stack
+xmnb n1 b n2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xmnc n2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+.ends
+
+.subckt drv_nor2 a b y vdda vss
+xmpa n1 a vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four times the nmos for the stack
+xmpb y b n1 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xmna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends
+
+.subckt drv_nor4 a b c d y vdda vss
+xmpa n1 a vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ wide for the stack of four
+xmpb n2 b n1 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xmpc n3 c n2 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xmpd y d n3 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xmna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnd y d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends
+
+.subckt drv_latch d en enb q vdda vss
+xmn1 d en m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp1 d enb m vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi1 m qb vdda vss drv_inv
+xi2 qb q vdda vss drv_inv
+xmn2 q enb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback, closed while the latch holds
+xmp2 q en m vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends
+
+.subckt drivers p1 p1e p2 p2e samp conv dh dhb dl dlb
++ ins insb xo xob topx topxb topcm topcmb cfo cfob cso csob dacp dacpb dacn dacnb dacz daczb
++ lat p1o p1ob p2o p2ob vdda vss
+
+* flag latches, open only in the gaps where every phase is low
+xen p1 p1e p2 p2e open vdda vss drv_nor4
+xeni open openb vdda vss drv_inv
+xens openb en vdda vss drv_inv
+xenb en enb vdda vss drv_inv
+xls samp en enb sampl vdda vss drv_latch
+xlc conv en enb convl vdda vss drv_latch
+xlci convl convlb vdda vss drv_inv
+
+* input sampling, opened by the late phase
+xg1 sampl p1 insb vdda vss drv_nand2
+xg1i insb ins vdda vss drv_inv
+
+* unity feedback in p1 of P1, opened by the early phase, and whenever both flags are low
+xg2 sampl p1e sp1b vdda vss drv_nand2
+xidle sampl convl idle vdda vss drv_nor2
+xidlei idle idleb vdda vss drv_inv
+xg2b sp1b idleb xo vdda vss drv_nand2
+xg2i xo xob vdda vss drv_inv
+
+* sampling capacitor top plate to x wherever x is on the outputs, and in every p2
+xg3 xob p2i topx vdda vss drv_nand2
+xg3i topx topxb vdda vss drv_inv
+xp2i p2 p2i vdda vss drv_inv
+
+* sampling capacitor top plate to vcm in the hold phase
+xg4 convl p1e topcmb vdda vss drv_nand2
+xg4i topcmb topcm vdda vss drv_inv
+
+* feedback capacitor on the output in every phase of the conversion and in p2 of P1
+xg5 sampl p2 sp2b vdda vss drv_nand2
+xg5b convlb sp2b cfo vdda vss drv_nand2
+xg5i cfo cfob vdda vss drv_inv
+
+* sampling capacitor bottom plate on the output in p2 of P1 and in the hold phase
+xg6 convl p1 cp1b vdda vss drv_nand2
+xg6b sp2b cp1b cso vdda vss drv_nand2
+xg6i cso csob vdda vss drv_inv
+
+* dac levels in the amplify phase
+xg7 convl p2 dh dacpb vdda vss drv_nand3
+xg7i dacpb dacp vdda vss drv_inv
+xg8 convl p2 dlb dacnb vdda vss drv_nand3
+xg8i dacnb dacn vdda vss drv_inv
+xg9a convl p2 dhb zp vdda vss drv_nand3
+xg9b zp zpi vdda vss drv_inv
+xg9 zpi dl daczb vdda vss drv_nand2
+xg9i daczb dacz vdda vss drv_inv
+
+* comparator clock, high from the fall of p1e to its next rise
+xg10 p1e lat vdda vss drv_inv
+
+* phases for the common-mode feedback
+xb1 p1 p1ob vdda vss drv_inv
+xb1i p1ob p1o vdda vss drv_inv
+xb2 p2 p2ob vdda vss drv_inv
+xb2i p2ob p2o vdda vss drv_inv
+.ends

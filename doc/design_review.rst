@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and reviewed again later from the specification and the plan alone.
+Each finding below has the case that fails, its severity, the fix or the reason for none, and the test or run that covers it.
+The reviews worked by reading and by hand calculation. The runs named in the last column are this project's own.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - samp and conv leave the logic about 2 ns after clk rises, while p2 and p2e are still high, so Cs's bottom plate could move to the DAC level with its top still on x and r0 would come out at 1.5 to 2 times the input.
+     - serious
+     - Flag latches in the drivers, transparent only while p1, p1e, p2 and p2e are all low. Every bridge of the logic has an explicit 1 ns delay.
+     - converter bench prints flag_margin_ns; flag_timing bench moves the flag edge from 0 to 3 ns after clk and prints the spread of r0 (row flag_race); dc_inputs rows
+   * - 2
+     - With x tied to vcm in sampling, the OTA offset enters the code twice (about 2 LSB sigma).
+     - serious
+     - Input offset sampling in P1, with x on the OTA outputs. The offset added by each hold stays (sigma about 1 LSB) and is budgeted.
+     - fixed-seed converter runs (not built yet, listed in signoff/pending); model mismatch runs (not built yet)
+   * - 3
+     - At 45 % duty a long gap and early lead leave 325 ns, not 350 ns, to settle.
+     - moderate
+     - Gap plus early lead within 25 ns at every corner. Comparators evaluate at the fall of p1e. Each phase is designed to settle to 0.3 mV.
+     - clkgen bench (rows clock_gap_lead and clock_lead); settling bench; duty sweep at ss_hot (not built yet)
+   * - 4
+     - A switched-capacitor CMFB node touches only capacitors, so a small-signal bench has no operating point and its outputs rail.
+     - serious
+     - Each small-signal bench holds the CMFB node through 1 Tohm at a level found by a DC search in the same deck, and prints the common mode it ran at.
+     - ota_ac, diff_loop, cm_loop and boost_loop print ocm_v
+   * - 5
+     - The conversion table read the wrong digit, which doubled every weight.
+     - moderate
+     - The logic registers d(k-1) at the clk that ends Pk and discards the read that opens P2.
+     - tests/test_ctrl.py checks each weight; dc_inputs rows
+   * - 6
+     - Inputs at vcm + 0.1 V + 0.4 V reach 1.35 V, and the sampled common mode lowers the OTA's input common mode to about 0.76 V.
+     - moderate
+     - Input common mode limited to vcm +- 50 mV. bootsw is budgeted over 0.35 to 1.35 V. The tail is checked at an input common mode of 0.80 V at ss_cold.
+     - sizing script's headroom check; bootsw bench (row bootsw_ron); converter at vcm +- 50 mV (not built yet)
+   * - 7
+     - A bootstrapped gate reaches about 3.2 V, so a plain discharge device sees more than vdda.
+     - moderate
+     - Protecting device in the gate discharge path, the switch devices in an isolated p-well that follows the input while on.
+     - bootsw bench prints vmax_pair_v (row bootsw_stress); converter bench (not yet printing it, listed)
+   * - 8
+     - A separate agreement bench would run the 10 minute converter twice at each corner.
+     - moderate
+     - One converter command bench per corner feeds dc_inputs, analog_power and model_agreement. Faults aim at short benches.
+     - CI wall time in the README
+   * - 9
+     - The PMOS cascode gates sit near 0.4 V at ss_cold, below a PMOS-input booster's range.
+     - note
+     - boost_p is a folded stage with an NMOS input pair.
+     - boost_loop and ota_ac at ss_cold
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Plain transmission gates on the outputs, x and vcm turn off near mid-swing at ss_cold, so Cf's feedback path opens.
+     - serious
+     - Every switch on the inputs, outputs, x, vcm and vrefp is a bootstrapped NMOS whose gate follows its reference by about 0.8 vdda. The x switches take their bootstrap from vcm, so x gives up no charge.
+     - mdac_sw bench prints the worst path resistance over 0.45 to 1.25 V at every corner (row mdac_sw_paths)
+   * - 2
+     - The offset left by the holds makes some fixed-seed converter samples miss 2 LSB, and no row sees it.
+     - serious
+     - Not fixed yet. Reversing the OTA's pairs in the amplify phase is the candidate. It stays open in signoff/pending.
+     - fixed-seed converter runs (not built yet)
+   * - 3
+     - The assembled MDAC core is never checked by LVS or extracted, so a routing swap or 3 fF on x would pass every leaf.
+     - serious
+     - Not built yet. The core is to be drawn as one assembled cell and its extraction used by the stability, settling and converter benches.
+     - listed in signoff/pending
+   * - 4
+     - A settling read at the early edge lies up to 42 ns after the 350 ns point, which hides a sixfold error.
+     - moderate
+     - The settling bench reads each phase exactly 350 ns after it starts, with the phase held open in the same run to obtain the final value.
+     - settling bench
