@@ -31,6 +31,8 @@ rtxa xa ta 400
 rtxb xb tb 400
 rdza vcm bsa 400
 rdzb vcm bsb 400
+
+* x carries no ota input here, so it is held at vcm through 1 Tohm
 rxa xa vcm 1e12
 rxb xb vcm 1e12
 
@@ -110,6 +112,9 @@ vforward_bnn gate_bnn cascode_bnn 0
 
 .control
 set num_threads=1
+
+* every vector is made here, in the constants plot, because one made after an analysis
+* is lost when its plot is destroyed
 let vcm = 0.85
 let margins = vector(4)*0
 let crossovers = vector(4)*0

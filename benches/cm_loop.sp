@@ -104,6 +104,9 @@ vforward injection sink_gate_i 0
 
 .control
 set num_threads=1
+
+* every vector is made here, in the constants plot, because one made after an analysis
+* is lost when its plot is destroyed
 let vcm = 0.85
 let margins = vector(4)*0
 let crossovers = vector(4)*0

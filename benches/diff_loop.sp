@@ -108,6 +108,9 @@ vforward_b injection_b gate_b_i 0
 
 .control
 set num_threads=1
+
+* every vector is made here, in the constants plot, because one made after an analysis
+* is lost when its plot is destroyed
 let vcm = 0.85
 let margins = vector(4)*0
 let crossovers = vector(4)*0

@@ -49,8 +49,12 @@ rtxa xa ta 400
 rtxb xb tb 400
 rdza vcm bsa 400
 rdzb vcm bsb 400
+
+* x carries no ota input here, so it is held at vcm through 1 Tohm
 rxa xa vcm 1e12
 rxb xb vcm 1e12
+
+* wire loads
 cwxa xa 0 10f
 cwxb xb 0 10f
 cwta ta 0 10f
@@ -76,6 +80,9 @@ vgm_n inn_gm 0 dc {vcm} ac 0.5 180
 
 .control
 set num_threads=1
+
+* every vector is made here, in the constants plot, because one made after an analysis
+* is lost when its plot is destroyed
 let vcm = 0.85
 compose swings values 0 0.2 0.4
 let gains = vector(3)*0
