@@ -21,7 +21,8 @@ signoff: build
 
 pending:
 	@echo "open items (signoff/pending):"
-	@grep -v '^#' signoff/pending | grep -v '^$$'
+	@grep -v -e '^#' -e '^$$' signoff/pending || echo "none"
+
 
 test: pytest signoff pending
 

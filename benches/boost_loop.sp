@@ -140,6 +140,8 @@ save v(out_bnp) v(gate_bnp) i(vinject_bnp) i(vforward_bnp)
 save v(out_bnn) v(gate_bnn) i(vinject_bnn) i(vforward_bnn)
 
 * bisection on the sinks' gate for an output common mode of vcm
+* the level goes to alter as a vector, because $& keeps six digits and a microvolt
+* on the sinks' gate moves the outputs by tenths of a volt
 let lower = 0.2
 let upper = 1.2
 alter @vgate_level[dc] = lower

@@ -131,6 +131,8 @@ while configuration < 5
   let slot = configuration - 1
 
   * bisection on the sinks' gate for an output common mode of vcm
+  * the level goes to alter as a vector, because $& keeps six digits and a microvolt
+  * on the sinks' gate moves the outputs by tenths of a volt
   let lower = 0.2
   let upper = 1.2
   alter @vgate_level[dc] = lower

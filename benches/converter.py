@@ -15,6 +15,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import flag_margin  # noqa: E402
+import stress  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 1.2e6
@@ -75,9 +76,53 @@ def pwl(points, sign):
     return " ".join(f"{time * 1e9:.3f}n {VCM + sign * volts / 2:.6f}" for time, volts in points)
 
 
-def deck(header, netlist, vdd, vddd, points, stop, data):
+TOP = "xdut vinp vinn vrefp vrefn vcm ibias clk samp conv dh dl vdda 0 burcyc"
+
+
+def stressed_pairs():
+    """Every pair of nodes that meets at a MOSFET of the macro, with one device that joins them, from the cell files."""
+    text = "* burcyc cells\n" + "".join(path.read_text() + "\n" for path in sorted((ROOT / "cells").glob("*.spice")))
+    pairs = {}
+    for device in stress.mosfets(stress.parse_netlist(text + TOP + "\n"), top="xdut"):
+        for first, second in stress.PAIRS:
+            nodes = tuple(sorted((device.nodes[first], device.nodes[second])))
+            if nodes[0] != nodes[1]:
+                pairs.setdefault(nodes, f"{device.name} {stress.TERMINALS[first]}-{stress.TERMINALS[second]}")
+    return pairs
+
+
+def voltage(node):
+    return "0" if node == "0" else f"v({node})"
+
+
+def stress_lines(pairs, start, stop):
+    """Largest voltage of each pair over the measured conversions, after the start from a dc operating point."""
+    lines = []
+    for index, (first, second) in enumerate(pairs):
+        lines.append(f"let pair = abs({voltage(first)} - {voltage(second)})")
+        lines.append(f"meas tran pair_{index} max pair from={start} to={stop}")
+    return "\n".join(lines)
+
+
+def worst_pair(log, pairs):
+    """Largest pair voltage and its device, from the pair_N lines of the log; every pair must be there."""
+    values = {}
+    for line in log.splitlines():
+        name, equal, value = line.partition("=")
+        if equal and name.strip().startswith("pair_"):
+            values[int(name.strip()[5:])] = float(value.split()[0]) if value.split() else float("nan")
+    if any(value != value for value in values.values()):
+        raise ValueError("a pair voltage has no value")
+    if sorted(values) != list(range(len(pairs))):
+        raise ValueError(f"{len(pairs) - len(values)} of {len(pairs)} pair voltages are missing")
+    index = max(values, key=values.get)
+    return values[index], list(pairs.values())[index]
+
+
+def deck(header, netlist, vdd, vddd, points, stop, data, pairs):
     waves = " ".join(f"v({name})" for name in ["valid", *BITS, *[f"xdut.{phase}" for phase in PHASES],
                                                   *[f"xdut.xdrv.{flag}" for flag in FLAGS]])
+    nodes = " ".join(sorted({voltage(node) for pair in pairs for node in pair} - {"0"}))
     return f"""* burcyc converter, ten dc inputs
 .include {header}
 .include {netlist}
@@ -116,7 +161,7 @@ rinp vinp_source vinp 500
 vinn vinn_source 0 pwl({pwl(points, -1)})
 rinn vinn_source vinn 500
 
-xdut vinp vinn vrefp vrefn vcm ibias clk samp conv dh dl vdda 0 burcyc
+{TOP}
 xctrl clk rst_n dh dl samp conv valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vddd 0 ctrl_cosim
 
 * code pins
@@ -129,7 +174,7 @@ set num_threads=1
 * ngspice lowers trtol to 1 whenever an xspice device is present, which doubles the run time
 set xtrtol=7
 shell ln -sf {ROOT}/build/cosim/burcyc_ctrl_cosim.so ctrl_cosim.so
-save {waves} i(vdda) i(vrefp) i(vrefn) i(vcm)
+save {waves} {nodes} i(vdda) i(vrefp) i(vrefn) i(vcm)
 tran 10n {stop}
 meas tran idda avg i(vdda) from={opening(1)} to={opening(len(CODES) + 1)}
 meas tran irefp avg i(vrefp) from={opening(1)} to={opening(len(CODES) + 1)}
@@ -138,6 +183,9 @@ echo "analog_current = $&idda"
 echo "refp_current = $&irefp"
 echo "refn_current = $&irefn"
 wrdata {data} {waves}
+
+* every terminal pair of every device of the macro
+{stress_lines(pairs, opening(1), opening(len(CODES) + 1))}
 .endc
 .end
 """
@@ -169,10 +217,11 @@ def main():
         sys.exit(f"{library} is missing: run make cosim")
 
     inputs, points = stimulus()
+    pairs = stressed_pairs()
     stop = opening(len(CODES) + 1) + PERIOD
     data = folder / "converter.dat"
     (folder / "converter.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                              vdd, vddd, points, stop, data))
+                                              vdd, vddd, points, stop, data, pairs))
     done = subprocess.run(["ngspice", "-b", "converter.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "converter.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not data.is_file():
@@ -198,6 +247,11 @@ def main():
     phases = {name: wave[name] for name in PHASES}
     flags = {name: wave[name] for name in FLAGS}
     print(f"flag_margin_ns = {flag_margin.least_margin(time, phases, flags, vdd / 2) * 1e9:.3f}")
+
+    volts, where = worst_pair(done.stdout, pairs)
+    print(f"vmax_pair_v = {volts:.4f}")
+    print(f"* worst pair: {where}")
+    print(f"vmax_pair_margin_v = {vdd - volts:.4f}")
 
 
 if __name__ == "__main__":

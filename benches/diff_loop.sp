@@ -134,6 +134,8 @@ while configuration < 5
   let slot = configuration - 1
 
   * bisection on the sinks' gate for an output common mode of vcm
+  * the level goes to alter as a vector, because $& keeps six digits and a microvolt
+  * on the sinks' gate moves the outputs by tenths of a volt
   let lower = 0.2
   let upper = 1.2
   alter @vgate_level[dc] = lower
@@ -165,6 +167,8 @@ while configuration < 5
   destroy $curplot
 
   * middlebrook's double injection
+  * voltage injection alone overstates the margin by up to 20 degrees, because the ota's
+  * input capacitance is about half that of x
   ac dec 40 1 1g
   let tv = -(v(x_a_v) - v(x_b_v))/(v(gate_a_v) - v(gate_b_v))
   let ti = (i(vreturn_a) - i(vreturn_b))/(i(vforward_a) - i(vforward_b))

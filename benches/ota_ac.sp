@@ -111,6 +111,8 @@ while s < 3
   alter @voffset_b[dc] = swing
 
   * bisection on the sinks' gate for an output common mode of vcm
+  * the level goes to alter as a vector, because $& keeps six digits and a microvolt
+  * on the sinks' gate moves the outputs by tenths of a volt
   let lower = 0.2
   let upper = 1.2
   alter @vgate_level[dc] = lower
