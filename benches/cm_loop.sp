@@ -202,6 +202,8 @@ if valid[0] & valid[1] & valid[2] & valid[3]
   print ocm_v
   let vcmfb_v = levels[3]
   print vcmfb_v
+
+  * worst configuration of each phase
   let p1_hold = margins[2] lt margins[0]
   let p2_amplify = margins[3] lt margins[1]
   let pm_p1_deg = p1_hold*margins[2] + (1 - p1_hold)*margins[0]

@@ -6,8 +6,8 @@ xm2 fn inn tail vss sky130_fd_pr__nfet_01v8 w=34 l=0.5 ad=9.86 as=9.86 pd=68.58 
 xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=18.35 l=1 ad=5.32 as=5.32 pd=37.28 ps=37.28 $ 8 uA, under the folding sources so no folding node collapses while slewing
 
 * pmos folding sources
-xm3 fn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=57.23 l=1 ad=16.60 as=16.60 pd=115.04 ps=115.04 $ 10 uA, weak inversion keeps vsd near 0.19 V in saturation
-xm4 fp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=57.23 l=1 ad=16.60 as=16.60 pd=115.04 ps=115.04
+xm3 fn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=76.3 l=1 ad=22.13 as=22.13 pd=153.18 ps=153.18 $ 10 uA, a third wider than the sizing script's 57 um because its vsd of 0.2 V gives 25 % less current than the diode
+xm4 fp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=76.3 l=1 ad=22.13 as=22.13 pd=153.18 ps=153.18
 
 * boosted pmos cascodes
 xm5 op gpp fn vdda sky130_fd_pr__pfet_01v8 w=18.05 l=0.5 ad=5.23 as=5.23 pd=36.68 ps=36.68 $ 6 uA
@@ -22,10 +22,14 @@ xm9 np vcmfb vss vss sky130_fd_pr__nfet_01v8 w=13.76 l=1 ad=3.99 as=3.99 pd=28.1
 xm10 nn vcmfb vss vss sky130_fd_pr__nfet_01v8 w=13.76 l=1 ad=3.99 as=3.99 pd=28.10 ps=28.10
 
 * booster compensation
-xc1 vdda gpp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 25 fF damps the booster loops, while 0.1 pF left a slow tail of 2 mV after a full-scale step
-xc2 vdda gpn sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xc3 gnp vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xc1 vdda gpp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 $ 50 fF keeps the pmos booster loops above 60 degrees at ff, while 0.1 pF left a slow tail after a full-scale step
+xc2 vdda gpn sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xc3 gnp vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 25 fF
 xc4 gnn vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+
+* output load
+xcl1 op vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ 0.3 pF moves the light-load transfer crossover below the folding pole
+xcl2 on vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 .ends
 
 .subckt ota inp inn op on vcmfb vbn vbp vrn vrp vcb vdda vss

@@ -17,6 +17,23 @@ Gain-boost loops ringing near 30 MHz
    A 0.2 pF MIM capacitor on each booster output moved the unity-gain frequency into 0.9 pF to 19 MHz with -115 degrees of phase.
    Shown by .ac of the OTA at tt with 0, 50 fF and 200 fF on the booster outputs (hand runs).
 
+Slow settling after large steps
+   With a 10 uA tail under 7.5 uA folding sources, a full-scale step starved one folding node, the boosters railed, and the PMOS booster then slewed its 0.2 pF compensation with 0.25 uA.
+   The transfer output was 0.57 V instead of 0.78 V after 350 ns.
+   The tail is now 8 uA under 10 uA sources, the cascodes carry 6 uA, and the booster compensation is 25 fF (NMOS) and 50 fF (PMOS).
+   Shown by the settling bench at tt and by hand transients of the MDAC at tt.
+
+Transfer phase margin at the corners
+   The transfer configuration (feedback factor near 0.9, about 0.3 pF of load) crossed over at 34 to 50 MHz, close to the folding pole, and had 47 degrees of margin at ss_cold.
+   The PMOS booster loops had 58 degrees at ff with 25 fF of compensation.
+   0.3 pF on each OTA output and 50 fF on the PMOS booster outputs give 74 degrees (transfer, ss_cold) and 70 degrees (PMOS boosters, ff_hot).
+   Shown by the diff_loop and boost_loop benches.
+
+Folding sources short of their current
+   At a source-drain voltage of 0.2 V the folding sources carried 7.5 uA instead of the 10 uA that their mirror ratio gives at the diode's voltage, so the cascodes ran at 3.7 uA.
+   The sources are a third wider than the sizing script's width.
+   Shown by the operating point of the ota_ac bench at tt.
+
 Switches and common-mode feedback
 ---------------------------------
 
@@ -38,6 +55,27 @@ Slow common-mode loop after power-up
    The switched capacitors are now 0.1 pF and the sensing capacitors 50 fF, so each refresh corrects about 40 % of the error.
    Shown by a transient of the OTA and CMFB with ideal phases at tt (hand run): the output common mode settles within 2 us.
 
+Comparator and clock generator
+------------------------------
+
+SR latch hysteresis
+   With the NAND latch wired straight onto the StrongARM outputs, its input load depended on the state it held, which gave more than 10 mV of hysteresis.
+   An inverter pair now stands in front of each NAND input.
+   Shown by the comparator bench with inputs 0.5 mV either side of the trip point.
+
+Kickback on the threshold taps
+   With 1.8 pF on each tap and 2 um2 input devices, a decision moved thp by 7.2 mV.
+   The input devices are now 1.5 um2 and each tap has 20 pF, so the kick is 0.4 to 0.6 mV.
+   Shown by the comparator bench (tap_kick_mv).
+
+Comparator offset above its aim
+   Cross-coupled devices of w = 1 um, l = 0.3 um gave 33.7 mV at 3 sigma. At w = 2 um, l = 1 um the offset is 30.0 mV, at the cost of about 1.5 ns of delay.
+   Shown by the comparator bench over 30 fixed-seed samples at tt.
+
+Early lead and gap at ff
+   Lead inverters of l = 2 um gave only 5.15 ns of lead at tt, and feedback inverters of l = 3 um a gap of 4.1 ns at ff_cold. They are now l = 2.5 um and l = 3.5 um.
+   Shown by the clkgen bench at every corner.
+
 Sizing
 ------
 
@@ -50,3 +88,20 @@ PMOS widths at gm/ID = 20
    The kit's pfet_01v8 flattens near gm/ID = 17 in moderate inversion at L = 0.5 um, so gm/ID = 20 asked for widths of 158 um and 542 um.
    The PMOS targets are gm/ID = 16.
    Shown by the sizing script's table.
+
+Benches
+-------
+
+Operating point of the small-signal benches
+   With the CMFB cell attached, the leakage of its open switches outweighed the 1 Tohm hold, and the output common mode sat at 1.74 V whatever the level.
+   The CMFB output now reaches the sinks' gate through 1 uF. The real circuit refreshes vcmfb every half period, so this leakage does not matter there.
+   A 1 TF break capacitor scattered the ss_cold gain between 100 and 280 dB, so the breaks use 1 uF.
+   Shown by ota_ac and diff_loop at ss_cold.
+
+Loop gain by voltage injection alone
+   Voltage injection gave 76 degrees where the double-injection method gave 56 degrees, because the OTA's input capacitance is about half that of x.
+   diff_loop and cm_loop use double injection, and a transient step agreed with it (8 % overshoot at tt).
+
+Trip point pulled by kickback on the source
+   The comparator bench's input is a 1 kohm, 1 pF source standing in for the MDAC, and its kickback moves the trip point by 4 to 5 mV at every corner.
+   The offset row therefore holds this systematic shift as well as mismatch.
