@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +11,16 @@ sys.path.insert(0, str(ROOT / "benches"))
 import stress  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "stress"
+
+
+@pytest.fixture(scope="module")
+def two_levels(tmp_path_factory):
+    """The raw file of the two-level deck, made by ngspice in a folder of its own."""
+    folder = tmp_path_factory.mktemp("two_levels")
+    done = subprocess.run(["ngspice", "-b", str(CASES / "two_levels.sp")], cwd=folder, capture_output=True, text=True)
+    raw = folder / "two_levels.raw"
+    assert done.returncode == 0 and raw.is_file(), done.stdout + done.stderr
+    return raw
 
 PAIR_NETLIST = """pair of switches
 .subckt cell d g s b
@@ -54,9 +65,9 @@ def pair_plot(first_peak, second_peak):
     }
 
 
-def test_boosted_gate_of_a_nested_device():
+def test_boosted_gate_of_a_nested_device(two_levels):
     netlist = stress.load_netlist(CASES / "two_levels.sp")
-    result = stress.measure(netlist, (CASES / "two_levels.raw").read_text())
+    result = stress.measure(netlist, two_levels.read_text())
     assert result.volts == pytest.approx(3.0, abs=2e-3)
     assert result.device == "xdut.xcore.xm2"
     assert result.pair == "g-b"
@@ -133,10 +144,10 @@ xtop n1 n2 n3 n4 cell
     assert result.volts == pytest.approx(2.4)
 
 
-def test_missing_node_raises():
+def test_missing_node_raises(two_levels):
     netlist = stress.load_netlist(CASES / "two_levels.sp").replace("gate", "gate_renamed")
     with pytest.raises(stress.StressError, match="gate_renamed"):
-        stress.measure(netlist, (CASES / "two_levels.raw").read_text())
+        stress.measure(netlist, two_levels.read_text())
 
 
 def test_undefined_subcircuit_raises():
@@ -145,16 +156,16 @@ def test_undefined_subcircuit_raises():
         stress.measure(netlist, raw_text([pair_plot(1.0, 1.0)]))
 
 
-@pytest.mark.parametrize("name", ["garbled.raw", "empty.raw"])
+@pytest.mark.parametrize("name", ["garbled_raw.txt", "empty_raw.txt"])
 def test_bad_data_raises(name):
     netlist = stress.load_netlist(CASES / "two_levels.sp")
     with pytest.raises(stress.StressError):
         stress.measure(netlist, (CASES / name).read_text())
 
 
-def test_truncated_data_raises():
+def test_truncated_data_raises(two_levels):
     netlist = stress.load_netlist(CASES / "two_levels.sp")
-    text = (CASES / "two_levels.raw").read_text()
+    text = two_levels.read_text()
     with pytest.raises(stress.StressError, match="numbers"):
         stress.measure(netlist, text[: len(text) // 2])
 
@@ -166,8 +177,8 @@ def test_binary_data_raises():
         stress.read_raw(text)
 
 
-def test_command_line(capsys):
-    code = stress.main([str(CASES / "two_levels.sp"), str(CASES / "two_levels.raw"), "--supply", "1.8"])
+def test_command_line(two_levels, capsys):
+    code = stress.main([str(CASES / "two_levels.sp"), str(two_levels), "--supply", "1.8"])
     lines = capsys.readouterr().out.splitlines()
     assert code == 0
     assert lines[0].startswith("vmax_pair_v = ")
@@ -177,7 +188,7 @@ def test_command_line(capsys):
 
 
 def test_command_line_fails_on_bad_data(capsys):
-    code = stress.main([str(CASES / "two_levels.sp"), str(CASES / "garbled.raw")])
+    code = stress.main([str(CASES / "two_levels.sp"), str(CASES / "garbled_raw.txt")])
     assert code != 0
     assert "vmax_pair_v" not in capsys.readouterr().out
 
