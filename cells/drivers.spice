@@ -3,6 +3,11 @@ xmp y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
+.subckt drv_slow a y vdda vss
+xmp y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long channels for about 1 ns a stage
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends
+
 .subckt drv_nand2 a b y vdda vss
 xmpa y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmpb y b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -100,7 +105,13 @@ xg9 zpi dl daczb vdda vss drv_nand2
 xg9i daczb dacz vdda vss drv_inv
 
 * comparator clock, high from the fall of p1e to its next rise
-xg10 p1e lat vdda vss drv_inv
+* it waits for the top plate switch to open and then a few ns more, so that kickback on the
+* outputs reaches neither the sampling capacitor nor x
+xg10 p1e topcm latn vdda vss drv_nor2
+xg10a latn lat1 vdda vss drv_slow
+xg10b lat1 lat2 vdda vss drv_slow
+xg10c lat2 lat3 vdda vss drv_slow
+xg10d lat3 lat vdda vss drv_inv
 
 * phases for the common-mode feedback
 xb1 p1 p1ob vdda vss drv_inv

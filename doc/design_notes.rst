@@ -58,6 +58,12 @@ Slow common-mode loop after power-up
 Comparator and clock generator
 ------------------------------
 
+Kickback into the sampling capacitor
+   The comparator clock was p1e through one inverter, while the switch that opens Cs's top plate at p1e acts through two gates and its bootstrap discharge.
+   The comparators therefore fired while Cs still sampled the output, and their kickback left about 1 mV in the next residue (0.7590 V instead of 0.7600 V after amplifying 0.38 V).
+   The comparator clock now waits for that switch's control to fall and then passes three long-channel inverters.
+   Shown by a hand transient of the settling bench's amplify case at tt: 0.760002 V after the change.
+
 SR latch hysteresis
    With the NAND latch wired straight onto the StrongARM outputs, its input load depended on the state it held, which gave more than 10 mV of hysteresis.
    An inverter pair now stands in front of each NAND input.
