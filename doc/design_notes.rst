@@ -82,6 +82,12 @@ Early lead and gap at ff
    Lead inverters of l = 2 um gave only 5.15 ns of lead at tt, and feedback inverters of l = 3 um a gap of 4.1 ns at ff_cold. They are now l = 2.5 um and l = 3.5 um.
    Shown by the clkgen bench at every corner.
 
+Clock generator edges below vss
+   The converter bench's stress figure is 2.18 to 2.48 V across the corners, at the PMOS of the first long-channel (l = 3.5 um) delay inverter in each NOR feedback path.
+   When its input falls, the channel charge of the long NMOS and its gate-to-drain capacitance pull the output about 0.5 V below vss before the weak PMOS restores it.
+   Not fixed yet. Delays built from short-channel inverters with a capacitive load would inject far less charge.
+   Shown by the converter bench (vmax_pair_v) at every corner.
+
 Sizing
 ------
 

@@ -51,7 +51,7 @@ First review
      - A bootstrapped gate reaches about 3.2 V, so a plain discharge device sees more than vdda.
      - moderate
      - Protecting device in the gate discharge path, the switch devices in an isolated p-well that follows the input while on.
-     - bootsw bench prints vmax_pair_v (row bootsw_stress); converter bench (not yet printing it, listed)
+     - bootsw bench prints vmax_pair_v (row bootsw_stress, open); converter bench prints vmax_pair_v over its ten measured conversions, which shows an overstress in the clock generator (open, listed in signoff/pending)
    * - 8
      - A separate agreement bench would run the 10 minute converter twice at each corner.
      - moderate
@@ -84,7 +84,7 @@ Second review
      - The offset left by the holds makes some fixed-seed converter samples miss 2 LSB, and no row sees it.
      - serious
      - Not fixed yet. Reversing the OTA's pairs in the amplify phase is the candidate. It stays open in signoff/pending.
-     - fixed-seed converter runs (not built yet)
+     - fixed-seed converter runs (not built yet, listed in signoff/pending)
    * - 3
      - The assembled MDAC core is never checked by LVS or extracted, so a routing swap or 3 fF on x would pass every leaf.
      - serious

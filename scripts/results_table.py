@@ -28,7 +28,12 @@ def limit(row):
 
 
 def margin(row, value):
-    return min([value - row["min"]] * ("min" in row) + [row["max"] - value] * ("max" in row), default=0)
+    sides = []
+    if "min" in row:
+        sides.append(value - row["min"])
+    if "max" in row:
+        sides.append(row["max"] - value)
+    return min(sides, default=0)
 
 
 def table(values, run):
