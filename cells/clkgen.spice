@@ -18,7 +18,7 @@ xearly1_p early1 start1_n vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4
 xearly1_n early1 start1_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fans out to three paths
 
 * The nor feedback is taken from the early tap rather than from p1, so the gap
-* does not grow with the lead delay.
+* does not depend on the early-lead delay.
 * phase 1 feedback, 3.5 um channels set the gap
 xhold1a_p hold1_n early1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=3.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhold1a_n hold1_n early1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
