@@ -110,6 +110,12 @@ Operating point of the small-signal benches
    A 1 TF break capacitor scattered the ss_cold gain between 100 and 280 dB, so the breaks use 1 uF.
    Shown by ota_ac and diff_loop at ss_cold.
 
+Settling read before the common-mode loop had settled
+   The first settling bench started its conversion 300 ns after the operating point, where the switched-capacitor CMFB node is undefined.
+   The outputs sat near 1.65 V in sampling, and x drifted to 1.78 V.
+   The benches that share the MDAC fixture (settling, flag_timing) now run four idle clock periods first.
+   Shown by a hand transient of the transfer case at tt.
+
 Loop gain by voltage injection alone
    Voltage injection gave 76 degrees where the double-injection method gave 56 degrees, because the OTA's input capacitance is about half that of x.
    diff_loop and cm_loop use double injection, and a transient step agreed with it (8 % overshoot at tt).

@@ -1,0 +1,60 @@
+.include ../cells/mdac.spice
+
+.param vd=0.78 digit=0 stretch1=0 stretch2=0 stretch3=0 lag=2n
+.param period=833.333n idle=300n start={idle+4*period}
+.csparam period={period} start={start}
+.param rise1={start} fall1={start+period/2} rise2={start+period+stretch1}
+.param fall2={rise2+period/2+stretch2} rise3={fall2+period/2+stretch3} fall3={rise3+period/2}
+
+* supplies and bias
+vdda vdda 0 {vdd}
+ibias 0 ibias 1u
+ribias ibias 0 10meg
+
+* references through 50 ohm with 20 pF at each pin
+vrefp vrefp_source 0 1.25
+rrefp vrefp_source vrefp 50
+crefp vrefp 0 20p
+vrefn vrefn_source 0 0.45
+rrefn vrefn_source vrefn 50
+crefn vrefn 0 20p
+vcm vcm_source 0 0.85
+rcm vcm_source vcm 50
+ccm vcm 0 20p
+
+* dc input through 500 ohm
+vinp vinp_source 0 {0.85+vd/2}
+rinp vinp_source vinp 500
+vinn vinn_source 0 {0.85-vd/2}
+rinn vinn_source vinn 500
+
+* clock with one phase held open, so its final value can be read;
+* four idle periods first, so the common-mode loop settles from power-up
+vclk clk_source 0 pwl(0 0 {idle+0*period} 0 {idle+0*period+2n} {vddd} {idle+0*period+period/2} {vddd} {idle+0*period+period/2+2n} 0 {idle+1*period} 0 {idle+1*period+2n} {vddd} {idle+1*period+period/2} {vddd} {idle+1*period+period/2+2n} 0 {idle+2*period} 0 {idle+2*period+2n} {vddd} {idle+2*period+period/2} {vddd} {idle+2*period+period/2+2n} 0 {idle+3*period} 0 {idle+3*period+2n} {vddd} {idle+3*period+period/2} {vddd} {idle+3*period+period/2+2n} 0
++ {rise1} 0 {rise1+2n} {vddd} {fall1} {vddd} {fall1+2n} 0 {rise2} 0 {rise2+2n} {vddd}
++ {fall2} {vddd} {fall2+2n} 0 {rise3} 0 {rise3+2n} {vddd} {fall3} {vddd} {fall3+2n} 0)
+rclk clk_source clk 50
+
+* flags and the digit of the first cycle, lag after clk as the logic sets them
+vsamp samp_source 0 pwl(0 0 {rise1+lag} 0 {rise1+lag+2n} {vddd} {rise2+lag} {vddd} {rise2+lag+2n} 0)
+rsamp samp_source samp 50
+vconv conv_source 0 pwl(0 0 {rise2+lag} 0 {rise2+lag+2n} {vddd} {rise3+lag} {vddd} {rise3+lag+2n} 0)
+rconv conv_source conv 50
+vdh dh 0 {digit > 0.5 ? vdd : 0}
+vdhb dhb 0 {digit > 0.5 ? 0 : vdd}
+vdl dl 0 {digit < -0.5 ? 0 : vdd}
+vdlb dlb 0 {digit < -0.5 ? vdd : 0}
+
+xbias ibias vbp vrn vrp vcb vdda 0 bias
+xclk clk p1 p1e p2 p2e vdda 0 clkgen
+xdrv p1 p1e p2 p2e samp conv dh dhb dl dlb
++ ins insb xo xob topx topxb topcm topcmb cfo cfob cso csob dacp dacpb dacn dacnb dacz daczb
++ lat p1o p1ob p2o p2ob vdda 0 drivers
+xmdac vinp vinn vrefp vrefn vcm op on
++ ins insb xo xob topx topxb topcm topcmb cfo cfob cso csob dacp dacpb dacn dacnb dacz daczb
++ p1o p1ob p2o p2ob ibias vbp vrn vrp vcb vdda 0 mdac
+
+* comparators as the residue's load
+xladder vrefp vrefn thp thn 0 ladder
+xcmph op on thp thn lat qh qhb vdda 0 comparator
+xcmpl op on thn thp lat ql qlb vdda 0 comparator
