@@ -8,6 +8,7 @@ all: build
 include rtl/rtl.mk
 include sizing/sizing.mk
 include sweeps/sweeps.mk
+include layout/layout.mk
 
 build: cosim
 

@@ -12,7 +12,8 @@ let high = -10
 foreach delay 0 1n 2n 3n
   alterparam lag = $delay
   reset
-  tran 5n 5.6u
+  let stop = start+period+400n
+  tran 5n $&stop
   let residue = v(op) - v(on)
   meas tran phase when v(p1)=0.9 rise=2 from=start-50n
   meas tran held find residue at=phase+350n

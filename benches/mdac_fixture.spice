@@ -1,16 +1,16 @@
 .include ../cells/mdac.spice
 
 * vd: differential input; digit: the first cycle's decision, -1, 0 or 1
-* stretch1 to stretch3: extra time that holds the transfer, hold or amplify phase open
+* stretch1 to stretch4: extra time that holds the transfer, hold, amplify or second hold phase open
 * lag: delay of the flags after clk
-.param vd=0.78 digit=0 stretch1=0 stretch2=0 stretch3=0 lag=2n
+.param vd=0.78 digit=0 stretch1=0 stretch2=0 stretch3=0 stretch4=0 lag=2n
 * period of the 1.2 MHz clock; idle: time at dc before the clock starts
 * start: the clk edge that opens P1, after four idle periods
 .param period=833.333n idle=300n start={idle+4*period}
 .csparam period={period} start={start}
 * clk edges of P1 to P3, each half period apart unless stretched
 .param rise1={start} fall1={start+period/2} rise2={start+period+stretch1}
-.param fall2={rise2+period/2+stretch2} rise3={fall2+period/2+stretch3} fall3={rise3+period/2}
+.param fall2={rise2+period/2+stretch2} rise3={fall2+period/2+stretch3} fall3={rise3+period/2+stretch4}
 
 * supplies and bias
 vdda vdda 0 {vdd}
@@ -41,10 +41,11 @@ vclk clk_source 0 pwl(0 0 {idle+0*period} 0 {idle+0*period+2n} {vddd} {idle+0*pe
 + {fall2} {vddd} {fall2+2n} 0 {rise3} 0 {rise3+2n} {vddd} {fall3} {vddd} {fall3+2n} 0)
 rclk clk_source clk 50
 
-* flags and the digit of the first cycle, lag after clk as the logic sets them
+* flags and the digit of the first cycle, lag after clk as the logic sets them;
+* conv stays high, so P3 holds the residue after the pairs are crossed back
 vsamp samp_source 0 pwl(0 0 {rise1+lag} 0 {rise1+lag+2n} {vddd} {rise2+lag} {vddd} {rise2+lag+2n} 0)
 rsamp samp_source samp 50
-vconv conv_source 0 pwl(0 0 {rise2+lag} 0 {rise2+lag+2n} {vddd} {rise3+lag} {vddd} {rise3+lag+2n} 0)
+vconv conv_source 0 pwl(0 0 {rise2+lag} 0 {rise2+lag+2n} {vddd})
 rconv conv_source conv 50
 vexchange exchange_source 0 pwl(0 0 {rise2+lag} 0 {rise2+lag+2n} {vddd} {rise3+lag} {vddd} {rise3+lag+2n} 0)
 rexchange exchange_source exchange 50

@@ -6,6 +6,7 @@
 set num_threads=1
 save v(op) v(on) v(p1) v(p2) v(xmdac.xa) v(xmdac.xb)
 let worst = 0
+* each run stops 20 ns past the end of its stretched phase, where the late value is read
 
 * transfer after a full-scale step of either sign, printed apart since the charge that counts is held in the next phase
 foreach volts 0.78 -0.78
@@ -13,8 +14,10 @@ foreach volts 0.78 -0.78
   alterparam stretch1 = 2u
   alterparam stretch2 = 0
   alterparam stretch3 = 0
+  alterparam stretch4 = 0
   reset
-  tran 5n 8.5u
+  let stop = start+period+2u+20n
+  tran 5n $&stop
   let residue = v(op) - v(on)
   let apart = abs(v(xmdac.xa) - v(op)) + abs(v(xmdac.xb) - v(on))
   meas tran apart_p1 find apart at=start-0.75*period
@@ -28,21 +31,26 @@ foreach volts 0.78 -0.78
   echo "transfer_error_mv = $&error"
 end
 
-* hold, the output loaded by the sampling capacitor
-foreach volts 0.78 -0.78
-  alterparam vd = $volts
+* second hold, after the pairs are crossed back from a full-scale amplify, so the
+* ota's outputs start twice the residue away and Cs loads them
+foreach digit 1 -1
+  let volts = 0.78*$digit
+  alterparam vd = $&volts
+  alterparam digit = $digit
   alterparam stretch1 = 0
-  alterparam stretch2 = 2u
+  alterparam stretch2 = 0
   alterparam stretch3 = 0
+  alterparam stretch4 = 2u
   reset
-  tran 5n 8.5u
+  let stop = start+2.5*period+2u+20n
+  tran 5n $&stop
   let residue = v(op) - v(on)
   let apart = abs(v(xmdac.xa) - v(op)) + abs(v(xmdac.xb) - v(on))
   meas tran apart_p1 find apart at=start-0.75*period
   meas tran apart_p2 find apart at=start-0.25*period
   let reset_x_mv = 1000*((apart_p1 gt apart_p2)*apart_p1 + (apart_p1 le apart_p2)*apart_p2)
   echo "reset_x_mv = $&reset_x_mv"
-  meas tran phase when v(p1)=0.9 rise=2 from=start-50n
+  meas tran phase when v(p1)=0.9 rise=3 from=start-50n
   meas tran early find residue at=phase+350n
   meas tran late find residue at=phase+period/2+2u-40n
   let error = (early - late)*1000
@@ -50,14 +58,19 @@ foreach volts 0.78 -0.78
   echo "hold_error_mv = $&error"
 end
 
-* amplify with the digit at zero, so the output doubles a residue near full scale
-foreach volts 0.38 -0.38
-  alterparam vd = $volts
+* amplify from a full-scale hold with the pairs crossed, so the ota's outputs
+* step by the residue and twice the held value
+foreach digit 1 -1
+  let volts = 0.78*$digit
+  alterparam vd = $&volts
+  alterparam digit = $digit
   alterparam stretch1 = 0
   alterparam stretch2 = 0
   alterparam stretch3 = 2u
+  alterparam stretch4 = 0
   reset
-  tran 5n 8.5u
+  let stop = start+2*period+2u+20n
+  tran 5n $&stop
   let residue = v(op) - v(on)
   let apart = abs(v(xmdac.xa) - v(op)) + abs(v(xmdac.xb) - v(on))
   meas tran apart_p1 find apart at=start-0.75*period

@@ -7,8 +7,11 @@ xmnb bot ctlb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xmpb vdda gate top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ well on top, since top rises above vdda
 
 * gate discharge into bot, through a protecting device that holds the lower one within vdda
-xmng1 gate vdda mid well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in the isolated well, so its drain never stands more than vdda above its body
-xmng mid ctlb bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ returns the gate's charge to bot instead of vss, so at turn-off no current through xmnb drags bot and well below vss
+* Both are w = 1, so the gate follows bot down within a nanosecond. Until it does,
+* xmns ties ref to the falling bot, which at w = 0.42 dragged a floating mdac output
+* 0.9 V down at ss_hot.
+xmng1 gate vdda mid well sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in the isolated well, so its drain never stands more than vdda above its body
+xmng mid ctlb bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ returns the gate's charge to bot instead of vss, so at turn-off no current through xmnb drags bot and well below vss
 
 * gate lift from ctl through the protecting device
 * the gate rises from ctl before the capacitor drives it, so xmns already holds bot and the plate is not pulled below vss

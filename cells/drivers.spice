@@ -48,7 +48,10 @@ xmnd y d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 .ends
 
 * transparent while en is high
+* The MIM on the inner node holds the state through steps of a nanosecond or
+* more, over which ngspice flipped the bare latch at ff_hot with en low.
 .subckt drv_latch d en enb q vdda vss
+xcm m vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, ten times the node's own
 xmn1 d en m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmp1 d enb m vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi1 m qb vdda vss drv_inv
@@ -75,7 +78,12 @@ xle exchange en enb exchangel vdda vss drv_latch
 xlei exchangel exchangelb vdda vss drv_inv
 
 * input sampling, opened by the late phase
-xg1 sampl p1 insb vdda vss drv_nand2
+* It closes two slow stages after p1, once the top plates are on x and x is on
+* the outputs, because a bottom plate that moves to vin under a floating top
+* plate lifts that plate and x up to 0.9 V past the step.
+xp1d1 p1 p1_lateb vdda vss drv_slow
+xp1d2 p1_lateb p1_late vdda vss drv_slow
+xg1 sampl p1 p1_late insb vdda vss drv_nand3
 xg1i insb ins vdda vss drv_inv
 
 * unity feedback in p1 of P1, opened by the early phase

@@ -144,6 +144,39 @@ x switches never charged in reset
    In reset the x switches now close in both early phases and open in the gaps, where their bootstraps recharge.
    Shown by the settling bench's reset_x_mv (x against the outputs over the last idle period).
 
+Converter at the corners
+------------------------
+
+Exchange latch flipped by the simulator at ff_hot
+   The converter bench at ff_hot gave errors of +139 and -146 LSB and a flag margin of -1.1 ns.
+   The exchange latch's output fell 1.1 ns before p2 while every phase was high and its enable was low.
+   After a quiet stretch ngspice took a step of 1.3 to 1.5 ns, and the next point put the latch's inner node at 0.8 V, from where it fell the rest of the way.
+   A drivers-only deck at ff_hot shows the same flip in 13 s, and holds with a 1 ns maximum step, with trtol = 1 or with 20 fF on the inner node.
+   Gear integration held it in one converter run, but a later run at ff_hot with other changes in the circuit flipped it again, so each flag latch now carries 20 fF of MIM on its inner node.
+   Shown by the converter bench at ff_hot on inputs 37 and 986: codes 176 and 840 before, 38 and 986 with the capacitor.
+
+Bottom plates stepping under floating top plates
+   The input switches closed at p1, 1.3 ns before the top plates reached x, so at the first sampling phase each bottom plate's step to vin carried its floating top plate along.
+   The top plates reached 1.96 V and x 1.75 V at tt, and the converter's stress figure was vdda + 0.47 V at the top-plate switch to vcm.
+   The input switches now close two slow stages after p1, about 2.3 ns at tt and after the top plates are on x, and the top plates reach 1.61 V.
+   In reset the bottom plates float from power-up and sat near -0.3 V, so the first step was 1.1 V.
+   Holding them in reset (the sampling capacitor's on vcm, the feedback capacitor's on the output) kept every node of the first sample within 0.2 V of vcm, but the startup bench then missed by 22 LSB at tt.
+   That change was taken back, so the bottom plates still float in reset.
+   Shown by converter transients at tt over the first conversion and by the startup bench at tt (0 LSB without the hold, 22 LSB with it).
+
+Output switches dragging the floating outputs
+   At ss_hot the converter missed by +4 and -6 LSB (gain error -10.8 LSB on inputs 37 and 986).
+   A residue trace showed P2's amplify, the crossed one, 4.8 mV off and P3's hold 2.9 mV further off, while every other cycle stayed within 0.4 mV.
+   In the MDAC fixture at ss_hot, amplifying a -0.74 V hold with digit -1 settled to -0.6744 V instead of -0.68 V, at tt to -0.68008 V.
+   When the straight output switches opened at p1's fall, their gates discharged into bot over about 2 ns, while xmnb had already pulled bot to vss.
+   Meanwhile xmns tied the switch's reference, the ota's output, to the falling bot, and through the switch still on it dragged the floating mdac output from 1.22 V to 0.33 V.
+   A weak xmnb (l = 1 um), meant to hold bot until the gate came down, stalled the discharge with the reference near 1.2 V and left the switch on through the gap.
+   xmng1 and xmng are now 1 um wide, the gate is down within 0.6 ns, the drag is 0.45 V and the amplify above settles to -0.67947 V.
+   The settling bench had missed it, since its amplify case held 0.38 V with digit 0 and its hold case came before the crossing.
+   Its amplify case now starts from a full-scale hold with digit +1 or -1, and its hold case is P3's, after the pairs are crossed back.
+   Shown by hand transients of the MDAC fixture at ss_hot and tt and by residue traces of the converter bench at ss_hot.
+   After the change the converter converts inputs 37 and 986 within 1 LSB at all five corners (gain error -1.1 LSB at ss_hot instead of -10.8), and the three fixed-seed samples at tt convert inputs 37, 573 and 986 within 1 LSB, where one of them had carried an offset of 2.4 LSB.
+
 Sizing
 ------
 

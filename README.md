@@ -37,7 +37,7 @@ The logic's third flag, exchange, crosses the OTA's input and output pairs in th
 
 ## Results
 
-Every figure below comes from the run named above the table, on the schematic netlists of the cells (no block is drawn yet).
+Every figure below comes from the run named above the table, on the schematic netlists of the cells (the OTA is drawn, but no locked row simulates its extraction yet).
 The rows are the specification's limits and the project's own rows in signoff/burcyc.toml.
 A row not met is listed with its reason in signoff/pending.
 
@@ -91,7 +91,7 @@ make test       # pytest, then signoff run on each configuration in signoff/, th
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off.
 While rows stand in signoff/pending the verdict is `SIGNOFF OPEN`, which `make test` accepts and prints together with the pending list.
 
-Other targets: `make cosim` builds the Verilator library, `make sizing` rebuilds the gm/ID tables and sizes (build/sizing/), `make ctrl-cells` prints the logic's cell count.
+Other targets: `make cosim` builds the Verilator library, `make sizing` rebuilds the gm/ID tables and sizes (build/sizing/), `make ctrl-cells` prints the logic's cell count, `make layout` draws the OTA's cells into build/layout/ with Magic, and `make layout-png` renders doc/ota_layout.png from that GDS.
 
 Longer runs, whose results are recorded in doc/, are make targets outside CI:
 
@@ -102,7 +102,26 @@ Longer runs, whose results are recorded in doc/, are make targets outside CI:
 | `make common-mode-runs` | the converter at ss_cold and ff_hot with the inputs' common mode at vcm +- 50 mV | doc/corners.rst |
 | `make crossings` | each block's shortest bench at the seven crossings of the specification's ranges | doc/corners.rst |
 
-Tools used, all present on the machine: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, the sky130A PDK under $PDK_ROOT, Python 3 with numpy, scipy and pytest (installed by .ci/run).
+Tools used, all present on the machine: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, Magic, netgen, the sky130A PDK under $PDK_ROOT, KLayout's Python module, Python 3 with numpy, scipy and pytest (installed by .ci/run).
+
+## Drawn cells
+
+The OTA is drawn: ota_core, boost_n and boost_p are leaves, and ota places the core with its four boosters.
+Each cell is one script in layout/ that places the kit's own devices with Magic's generators and routes on named straight tracks.
+The input pair is interdigitated ABBAABBA and the folding sources and sinks ABBA, each with dummies at the ends.
+signoff/burcyc_core.toml checks the four cells at tt, ss_cold and ff_hot: DRC in KLayout and Magic, LVS with netgen, extraction, and one gain row on each cell's extracted netlist.
+The locked rows still simulate the OTA's schematic, and the MDAC's switches, capacitors and CMFB are not drawn yet (see signoff/pending).
+
+| cell | size (um) | devices | wiring (fF) |
+|---|---|---|---|
+| ota_core | 60.7 x 50.7 | 17 | 331 |
+| boost_n | 16.8 x 19.4 | 5 | 41 |
+| boost_p | 19.8 x 17.9 | 9 | 55 |
+| ota | 64.8 x 106.3 | 45 | 623 |
+
+The sizes and wiring come from a `signoff run signoff/burcyc_core.toml` of this first cut, which passed DRC and LVS on all four cells.
+
+![ota layout](doc/ota_layout.png)
 
 ## Layout of the repository
 
@@ -112,7 +131,8 @@ Tools used, all present on the machine: ngspice 45 with d_cosim, Verilator, Icar
 | rtl/ | burcyc_ctrl and its d_cosim wrapper |
 | benches/ | ngspice decks and the converter's command bench |
 | sizing/ | gm/ID tables from ngspice sweeps and the sizing script |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | one Magic script a drawn cell and the named tracks they share |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest, with cases/ for inputs the project writes |
 | doc/ | design notes and the design review |
 
