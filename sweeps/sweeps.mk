@@ -19,7 +19,7 @@ mismatch-runs: cosim
 
 SWEEP_RUN ?= build/sweeps
 
-.PHONY: duty-sweep common-mode-runs crossings
+.PHONY: duty-sweep common-mode-runs crossings crossing-converter
 
 # converter at 45 and 55 % clock duty, at the slow and hot corner where settling is shortest
 duty-sweep: cosim
@@ -45,3 +45,8 @@ CROSSINGS := ss_cold_rclow,ff_hot_low_rchigh,sf_cold_low,sf_hot_low,fs_cold_low,
 crossings: cosim
 	signoff sim sweeps/crossings.toml ota_ac boost_loop cm_loop diff_loop comparator clkgen bootsw mdac_sw settling \
 		--corner $(CROSSINGS) --samples 0 --out $(SWEEP_RUN)/crossings -j $(MISMATCH_CORES)
+
+# the converter at the crossing that came out worst in the block benches
+WORST_CROSSING ?= ss_cold_rclow
+crossing-converter: cosim
+	signoff sim sweeps/crossings.toml converter --corner $(WORST_CROSSING) --out $(SWEEP_RUN)/crossing_converter -j 1

@@ -101,6 +101,7 @@ Longer runs, whose results are recorded in doc/, are make targets outside CI:
 | `make duty-sweep` | the converter at ss_hot with 45 and 55 % clock duty | doc/corners.rst |
 | `make common-mode-runs` | the converter at ss_cold and ff_hot with the inputs' common mode at vcm +- 50 mV | doc/corners.rst |
 | `make crossings` | each block's shortest bench at the seven crossings of the specification's ranges | doc/corners.rst |
+| `make crossing-converter` | the converter at the worst crossing, ss_cold_rclow | doc/corners.rst |
 
 Tools used, all present on the machine: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, Magic, netgen, the sky130A PDK under $PDK_ROOT, KLayout's Python module, Python 3 with numpy, scipy and pytest (installed by .ci/run).
 
