@@ -51,7 +51,7 @@ xmnd y d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 * The MIM on the inner node holds the state through steps of a nanosecond or
 * more, over which ngspice flipped the bare latch at ff_hot with en low.
 .subckt drv_latch d en enb q vdda vss
-xcm m vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, ten times the node's own
+xcm m vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF
 xmn1 d en m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmp1 d enb m vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi1 m qb vdda vss drv_inv
@@ -80,7 +80,7 @@ xlei exchangel exchangelb vdda vss drv_inv
 * input sampling, opened by the late phase
 * It closes two slow stages after p1, once the top plates are on x and x is on
 * the outputs, because a bottom plate that moves to vin under a floating top
-* plate lifts that plate and x up to 0.9 V past the step.
+* plate carries that plate and x along (to 1.96 V and 1.75 V at tt).
 xp1d1 p1 p1_lateb vdda vss drv_slow
 xp1d2 p1_lateb p1_late vdda vss drv_slow
 xg1 sampl p1 p1_late insb vdda vss drv_nand3

@@ -153,7 +153,7 @@ Exchange latch flipped by the simulator at ff_hot
    After a quiet stretch ngspice took a step of 1.3 to 1.5 ns, and the next point put the latch's inner node at 0.8 V, from where it fell the rest of the way.
    A drivers-only deck at ff_hot shows the same flip in 13 s, and holds with a 1 ns maximum step, with trtol = 1 or with 20 fF on the inner node.
    Gear integration held it in one converter run, but a later run at ff_hot with other changes in the circuit flipped it again, so each flag latch now carries 20 fF of MIM on its inner node.
-   Shown by the converter bench at ff_hot on inputs 37 and 986: codes 176 and 840 before, 38 and 986 with the capacitor.
+   Shown by the converter bench's deck at ff_hot on inputs 37 and 986, run by hand: codes 176 and 840 before, 38 and 986 with the capacitor.
 
 Bottom plates stepping under floating top plates
    The input switches closed at p1, 1.3 ns before the top plates reached x, so at the first sampling phase each bottom plate's step to vin carried its floating top plate along.

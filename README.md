@@ -120,7 +120,7 @@ The locked rows still simulate the OTA's schematic, and the MDAC's switches, cap
 | boost_p | 19.8 x 17.9 | 9 | 55 |
 | ota | 64.8 x 106.3 | 45 | 623 |
 
-The sizes and wiring come from the clean-clone CI run of commit 4a1da00, in which signoff/burcyc_core.toml signed off: zero DRC errors and an LVS match on all four cells, and the worst gains over the three corners of 102.1 dB (ota), 123.6 dB (ota_core with ideal boosters), 37.7 dB (boost_n) and 40.3 dB (boost_p).
+The device counts come from the LVS of the first-cut run, and the sizes and wiring from the clean-clone CI run of commit 4a1da00. In that run signoff/burcyc_core.toml signed off with zero DRC errors and an LVS match on all four cells. Its worst gains over the three corners are 102.1 dB (ota), 123.6 dB (ota_core with ideal boosters), 37.7 dB (boost_n) and 40.3 dB (boost_p).
 
 ![ota layout](doc/ota_layout.png)
 
