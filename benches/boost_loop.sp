@@ -1,5 +1,8 @@
 gain-boost loops of the mdac's ota, each booster broken in turn
 
+* the ota's level, which joins its drawn leaves
+.include ../cells/ota.spice
+
 * input and output common mode
 .param vcm=0.85
 

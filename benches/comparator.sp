@@ -25,7 +25,7 @@ rclk clk_source clk 50
 * differential input, a dc level plus a step of either sign
 * The 1 pF stands for the MDAC capacitors on op and on. It sets part of the
 * trip point, because the signal pair's kickback lands on it while the
-* threshold pair's lands on the 20 pF at the taps.
+* threshold pair's lands on the ladder's tap decoupling.
 vinp inp_level 0 dc {vcm+0.1}
 vstepp inp_step inp_level pulse(0 0 0 1n 1n 1u 2u)
 rinp inp_step inp 1k

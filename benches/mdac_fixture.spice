@@ -1,14 +1,21 @@
 .include ../cells/mdac.spice
 
-* vd: differential input; digit: the first cycle's decision, -1, 0 or 1
-* stretch1 to stretch4: extra time that holds the transfer, hold, amplify or second hold phase open
-* lag: delay of the flags after clk
-.param vd=0.78 digit=0 stretch1=0 stretch2=0 stretch3=0 stretch4=0 lag=2n
-* period of the 1.2 MHz clock; idle: time at dc before the clock starts
-* start: the clk edge that opens P1, after four idle periods
-.param period=833.333n idle=300n start={idle+4*period}
+* differential input
+.param vd=0.78
+* first cycle's decision, -1, 0 or 1
+.param digit=0
+* extra time holding open the transfer, first hold, amplify and second hold phases
+.param stretch1=0 stretch2=0 stretch3=0 stretch4=0
+* flag delay after clk
+.param lag=2n
+* clock period
+.param period=833.333n
+* dc time before the clock starts
+.param idle=300n
+* clk edge that opens P1, after three idle periods
+.param start={idle+3*period}
 .csparam period={period} start={start}
-* clk edges of P1 to P3, each half period apart unless stretched
+* clk edges of P1 to P3, half a period apart unless stretched
 .param rise1={start} fall1={start+period/2} rise2={start+period+stretch1}
 .param fall2={rise2+period/2+stretch2} rise3={fall2+period/2+stretch3} fall3={rise3+period/2+stretch4}
 
@@ -34,9 +41,9 @@ rinp vinp_source vinp 500
 vinn vinn_source 0 {0.85-vd/2}
 rinn vinn_source vinn 500
 
-* clock with one phase held open, so its final value can be read;
-* four idle periods first, so the common-mode loop settles from power-up
-vclk clk_source 0 pwl(0 0 {idle+0*period} 0 {idle+0*period+2n} {vddd} {idle+0*period+period/2} {vddd} {idle+0*period+period/2+2n} 0 {idle+1*period} 0 {idle+1*period+2n} {vddd} {idle+1*period+period/2} {vddd} {idle+1*period+period/2+2n} 0 {idle+2*period} 0 {idle+2*period+2n} {vddd} {idle+2*period+period/2} {vddd} {idle+2*period+period/2+2n} 0 {idle+3*period} 0 {idle+3*period+2n} {vddd} {idle+3*period+period/2} {vddd} {idle+3*period+period/2+2n} 0
+* clock with phases held open, so their final values can be read;
+* three idle periods first, so the common-mode loop settles from power-up
+vclk clk_source 0 pwl(0 0 {idle+0*period} 0 {idle+0*period+2n} {vddd} {idle+0*period+period/2} {vddd} {idle+0*period+period/2+2n} 0 {idle+1*period} 0 {idle+1*period+2n} {vddd} {idle+1*period+period/2} {vddd} {idle+1*period+period/2+2n} 0 {idle+2*period} 0 {idle+2*period+2n} {vddd} {idle+2*period+period/2} {vddd} {idle+2*period+period/2+2n} 0
 + {rise1} 0 {rise1+2n} {vddd} {fall1} {vddd} {fall1+2n} 0 {rise2} 0 {rise2+2n} {vddd}
 + {fall2} {vddd} {fall2+2n} 0 {rise3} 0 {rise3+2n} {vddd} {fall3} {vddd} {fall3+2n} 0)
 rclk clk_source clk 50

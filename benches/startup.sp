@@ -3,9 +3,17 @@
 .include ../cells/mdac.spice
 .include $ROOT/benches/ctrl_cosim.spice
 
-* clock period, supply ramp, reset release and the differential input
-.param period=833.333n ramp=5u release={6.5*period+100n} vd=0.3137
-.csparam period={period} release={release} vd={vd}
+* clock period
+.param period=833.333n
+* supply ramp time
+.param ramp=5u
+* reset release, at a falling clk edge after the ramp
+.param release={6.5*period+100n}
+* differential input
+.param vd=0.3137
+* run end, 10 ns before the clk edge that ends valid
+.param stop={100n+20*period-10n}
+.csparam period={period} release={release} vd={vd} stop={stop}
 
 * supplies ramp together from 0 V
 vdda vdda 0 pwl(0 0 {ramp} {vdd})
@@ -58,20 +66,26 @@ set num_threads=1
 set xtrtol=7
 shell ln -sf $ROOT/build/cosim/burcyc_ctrl_cosim.so ctrl_cosim.so
 save v(vddd) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 10n 17.2u
+tran 10n $&stop
 
 * code while valid is first high, away from its edges
 let last = length(v(vddd)) - 1
 let half = v(vddd)[last] / 2
 meas tran shown when v(valid)=$&half rise=1
 let window = (time gt shown + 30n) * (time lt shown + period - 30n)
-let code = 0
-foreach bit 9 8 7 6 5 4 3 2 1 0
-  let code = code + 2^$bit * (mean((v(code$bit) gt half) * window) / mean(window) gt 0.5)
+
+* a window cut short by the run's end would read a partial code, so no figure is printed then
+if time[last] lt shown + period - 30n
+  echo "the run ends before the code window closes"
+else
+  let code = 0
+  foreach bit 9 8 7 6 5 4 3 2 1 0
+    let code = code + 2^$bit * (mean((v(code$bit) gt half) * window) / mean(window) gt 0.5)
+  end
+  let ideal = floor((vd / 0.8 + 1) * 512)
+  let error = code - ideal
+  echo "startup_code = $&code"
+  echo "error_lsb = $&error"
 end
-let ideal = floor((vd / 0.8 + 1) * 512)
-let error = code - ideal
-echo "startup_code = $&code"
-echo "error_lsb = $&error"
 .endc
 .end

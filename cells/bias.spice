@@ -1,4 +1,4 @@
-* ibias enters at vbn; vbp, vrn, vrp and vcb are the mirror, sink-drain, source-drain and cascode levels
+* bias current in at vbn, mirror, sink-drain, source-drain and cascode levels vbp, vrn, vrp, vcb out
 .subckt bias vbn vbp vrn vrp vcb vdda vss
 
 * reference diode and pmos mirror

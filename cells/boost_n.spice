@@ -1,4 +1,4 @@
-* inp takes the reference, inn the sensed source of an nmos cascode, out drives its gate
+* reference inp, sensed nmos cascode source inn, cascode gate out, tail bias vbp
 .subckt boost_n inp inn out vbp vdda vss
 
 * pmos pair, since its inputs sit near 0.2 V

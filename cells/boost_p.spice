@@ -1,4 +1,4 @@
-* inp takes the reference, inn the sensed source of a pmos cascode, out drives its gate
+* reference inp, sensed pmos cascode source inn, cascode gate out, bias levels
 .subckt boost_p inp inn out vbn vbp vcb vdda vss
 
 * nmos pair, since its inputs sit 0.2 V under vdda

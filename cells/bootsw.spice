@@ -27,7 +27,7 @@ xmni pg gate bot well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xmnsa pg ctl bot well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starts the turn-on while bot is still at vss
 
 * isolated p-well, on ref while on and on bot while off
-xmw1 well gate ref well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmw1 well gate ref well sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ w=1 so the well keeps up with the gate at turn-on against its junction to the deep n-well, which lifted xmng1 to 1.99 V gate to well at 0.42
 xmw2 well ctlb bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in the substrate, since a source inside the well would be a forward diode while on, and to bot so the well comes down with the plate
 
 * switch

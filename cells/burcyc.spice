@@ -1,4 +1,4 @@
-* the macro: analog pins, clk, the logic's flags in and decisions dh, dl out
+* analog pins, clk, the logic's flags in, decisions dh, dl out
 .subckt burcyc vinp vinn vrefp vrefn vcm ibias clk samp conv exchange dh dl vdda vss
 xbias ibias vbp vrn vrp vcb vdda vss bias
 xclk clk p1 p1e p2 p2e vdda vss clkgen

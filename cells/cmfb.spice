@@ -1,4 +1,4 @@
-* senses op and on against vcm and drives the ota's sink gates at vcmfb
+* outputs op, on sensed against vcm, sink gate level vcmfb out, phases and complements
 .subckt cmfb op on vcmfb vcm vbn p1 p1b p2 p2b vdda vss
 
 * sensing capacitors

@@ -1,4 +1,4 @@
-* q is high when inp - inn exceeds refp - refn at the rising clk, and holds until the next
+* signal pair inp, inn against threshold pair refp, refn, decision q, qb held from the rising clk
 .subckt comparator inp inn refp refn clk q qb vdda vss
 * signal and threshold pairs
 xsig_left drain_left inp tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 um^2, offset against kickback on the taps

@@ -1,5 +1,4 @@
-* x nodes inp, inn and outputs outp, outn of the mdac against the amp_* pins of the ota;
-* straight_* joins each to its own amp pin, crossed_* exchanges the pair, on each side apart
+* mdac x nodes and outputs, ota amp_* pins, straight and crossed controls
 .subckt exchange inp inn outp outn amp_inp amp_inn amp_outp amp_outn vcm
 + straight_in straight_inb straight_out straight_outb crossed_in crossed_inb crossed_out crossed_outb vdda vss
 

@@ -1,5 +1,4 @@
-* top plates xa, xb and bottom plates (sampling bsa, bsb, feedback bfa, bfb) of each side;
-* ta and tb are the sampling capacitors' top plates, switched between x and vcm
+* x nodes xa, xb, sampling top plates ta, tb, bottom plates bsa, bsb, bfa, bfb
 .subckt mdac_caps xa ta bsa bfa xb tb bsb bfb vss
 
 * two rows of four 0.25 pF units in a ring of sixteen dummies, so that
@@ -8,6 +7,8 @@
 *   d  fa sa sb fb d
 *   d  fb sb sa fa d
 *   d  d  d  d  d  d
+* each gap between columns carries the left column's bottom plates, a vss shield and
+* the right column's top plates down to the pins
 * top plate (c0) on the x side, because the bottom plate carries the substrate capacitance
 xfa1 xa bfa sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF unit; two make the 0.5 pF that kT/C asks of each capacitor
 xfa2 xa bfa sky130_fd_pr__cap_mim_m3_1 w=11 l=11

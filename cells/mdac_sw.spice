@@ -1,4 +1,4 @@
-* every switch around the capacitor array, each with its control and its complement
+* inputs, references, outputs, capacitor plates, switch controls and complements
 .subckt mdac_sw vinp vinn vrefp vrefn vcm op on xa xb ta tb bsa bsb bfa bfb
 + ins insb xo xob topx topxb topcm topcmb cfo cfob cso csob dacp dacpb dacn dacnb dacz daczb vdda vss
 

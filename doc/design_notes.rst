@@ -87,6 +87,7 @@ Tap decoupling larger than the comparator budget needs
    The comparator offset limit of 60 mV at 3 sigma leaves room for a few millivolts of kick, and the string's 54 kohm restores a tap well inside one period.
    Each tap now has 3.6 pF, which saves about 16,000 um2 of MIM.
    Shown by the comparator bench at tt: tap_kick_mv 2.65 and an offset of 28.7 mV at 3 sigma over 30 samples (30.0 mV before).
+   The 3.6 pF later went down to 1 pF (see Tap decoupling sized from the comparator budget).
 
 Comparator offset above its aim
    Cross-coupled devices of w = 1 um, l = 0.3 um gave 33.7 mV at 3 sigma. At w = 2 um, l = 1 um the offset is 30.0 mV, at the cost of about 1.5 ns of delay.
@@ -177,6 +178,17 @@ Output switches dragging the floating outputs
    Shown by hand transients of the MDAC fixture at ss_hot and tt and by residue traces of the converter bench at ss_hot.
    After the change the converter converts inputs 37 and 986 within 1 LSB at all five corners (gain error -1.1 LSB at ss_hot instead of -10.8), and the three fixed-seed samples at tt convert inputs 37, 573 and 986 within 1 LSB, where one of them had carried an offset of 2.4 LSB.
 
+Device stress over the whole conversion
+   Two-input runs of the converter bench (inputs 37 and 986, the ota as its extraction) gave a stress margin of -0.36 V at tt and -0.51 V at ss_cold.
+   More than a hundred device pairs pass vdda, from four kinds of node that float for a moment at an edge.
+   The comparators' regeneration outputs reach 2.16 V at tt as the precharge starts, because the low side's fast rise lifts the high side through the cross-coupled pair.
+   Their drain nodes reach 2.11 V as the evaluation starts, from the turn-off kick of the drain precharge devices on a node of a few fF.
+   The stack nodes of the drivers' NAND gates pass vss by 0.1 to 0.3 V (2.10 V drain to source in xg2a), and the bootstrapped switches of the array reach 2.06 V.
+   At ss_cold the worst pair is the top-plate switch to vcm on the b side (2.21 V gate to source), which turns on while its top plate is still far from vcm.
+   An equalizing device between the comparator's outputs and 0.1 pF of MIM on each drain node kept the outputs within 1.85 V and the drains within 1.82 V in a comparator deck at tt.
+   In the converter at tt the margin went from -0.36 V to -0.30 V with no comparator pair left above vdda, but the comparator bench's delay at ss_cold grew to 11.04 ns against its limit of 10 ns, so the change was not kept (attempt on converter_stress).
+   Shown by the two-input converter runs and the comparator bench at ss_cold.
+
 Sizing
 ------
 
@@ -190,6 +202,36 @@ PMOS widths at gm/ID = 20
    The PMOS targets are gm/ID = 16.
    Shown by the sizing script's table.
 
+Layout
+------
+
+Finger pitch of the kit's generator
+   At l = 0.15 um with nf of 2 or more, the nfet generator places fingers 0.48 um apart, not at l + 0.29 um, so the placement check of the layout scripts failed.
+   The switch array's devices are drawn with one finger each, as in the schematic.
+
+Integer MIM sizes
+   A MIM size given as the integer 7 made the script's size / 4 an integer division, and two vias 0.4 um apart left a notch in metal3 (met3.2). Sizes are now given as decimals.
+
+MIM bottom-plate spacing
+   MIM bottom plates need 1.2 um to other metal3 and to each other (capm.2b, capm.11), so the capacitor array's column gap is 5.7 um and its row gap 1.5 um.
+
+Track lists overwritten in the scripts
+   A reused variable name drew only four of the bus tracks, and LVS showed the missing port labels. The variables were renamed.
+
+Deep n-well junction on the boost node
+   The first drawing tied the deep n-well's ring to the pmos well on top, which saved the n-well to deep n-well spacing in every bootstrapped switch.
+   It hung about 51 fF (42 to 59 fF over the corners) of junction capacitance on top, against the 0.1 pF boost capacitor, and Magic does not extract it.
+   With that capacitance added to the bootsw bench, the on-resistance reached 664 ohm at ss_hot against the 500 ohm limit.
+   The ring is now on vdda and the pmos sit in their own n-well on top, 4.5 um from the deep n-well (nwell.7), which adds 2.5 um to the cell's height. The 6 to 8 fF of that well stay on top, unextracted, and cost about 33 ohm at ss_hot in the same bench.
+   The isolated p-well's junction to the deep n-well (45 to 66 fF) now sits between the well and vdda, and at turn-on the well lagged the gate through xmw1 (w = 0.42), which put 1.99 V from xmng1's gate to the well.
+   xmw1 is now 1 um wide, which brought the worst pair back to 1.70 V at ss_hot and ss_cold and 1.80 V at tt in the same bench.
+   Shown by the bootsw bench with the junctions added as linear capacitors at their ss_hot values (hand runs; the kit's diode subcircuits did not converge there), areas from the drawn cell and junction values from the kit's diode models.
+
+Capacitor ratio pulled by the bus
+   The first extraction gave Cs/Cf of 0.99 and 0.98, with op, on and bfb coupling into x.
+   The x group moved to the bottom of the bus between static nets, the bootstrapped switch's output channel moved away from its input and reference, and vss shields went into the capacitor gaps.
+   The ratio rows read within 0.22 % at tt, ss_cold and ff_hot. At ff_hot, leakage on the floating x added about 0.1 %, so the ratio bench reads short windows and subtracts the drift.
+
 Benches
 -------
 
@@ -202,12 +244,22 @@ Operating point of the small-signal benches
 Settling read before the common-mode loop had settled
    The first settling bench started its conversion 300 ns after the operating point, where the switched-capacitor CMFB node is undefined.
    The outputs sat near 1.65 V in sampling, and x drifted to 1.78 V.
-   The benches that share the MDAC fixture (settling, flag_timing) now run four idle clock periods first.
+   The benches that share the MDAC fixture (settling, flag_timing) then ran four idle clock periods first (three since the bench run time was cut, see below).
    Shown by a hand transient of the transfer case at tt.
 
 Loop gain by voltage injection alone
    Voltage injection gave 76 degrees where the double-injection method gave 56 degrees, because the OTA's input capacitance is about half that of x.
-   diff_loop and cm_loop use double injection, and a transient step agreed with it (8 % overshoot at tt).
+   diff_loop and cm_loop use double injection. In the ac benches with resistors for the switches, a transient step agreed with it (8 % overshoot at tt).
+
+Loop benches on the real switches
+   A bootstrapped switch holds its gate on a capacitor, which no operating point finds, so diff_loop and cm_loop now hold each phase open in a transient and carry both injections as tones.
+   A high-gain common-mode helper for the operating point (gain 10^4) failed Newton, gmin and source stepping. The helper now has a gain of 30 with 3 kohm loads to vcm and nodesets on the ota pins, and it lets go at 1 ns.
+   Held on past the first switch edge, the helper drove vcmfb to 9.7 V and collapsed the outputs.
+   Sine current tones left net charge on nodes that touch only capacitors (x, vcmfb) and moved the common mode 22 mV, so each current tone is the slope of a ramped charge wave.
+   In the common-mode loop, tone products landed on the voltage tones' bins and read 67 degrees for a true 89. The tones now sit on odd bins, voltage on 1 mod 4 and current on 3 mod 4.
+   Tones with one or two cycles in the window, or a settle of 180 ns at a low crossover, read up to 2.2 degrees high. The tones start at two cycles and the settle is 300 ns.
+   Against reference runs with a 0.25 ns step and a window of 1.6 to 2.4 us, the benches read within 0.6 degrees.
+   Shown by diff_loop and cm_loop at the five corners, on the schematic of mdac_array and on its extraction.
 
 Trip point pulled by kickback on the source
    The comparator bench's input is a 1 kohm, 1 pF source standing in for the MDAC, and its kickback moves the trip point by 4 to 5 mV at every corner.
@@ -224,3 +276,33 @@ Conversion errors at the hot corners
    The settling bench at ss_hot settles each phase to 0.01 mV, so the error comes from a part of the conversion that it does not cover.
    Not fixed yet. Shown by the converter bench in a clean-clone CI run of cae696f.
 
+Threshold taps and bench run time
+---------------------------------
+
+Tap decoupling sized from the comparator budget
+   Each tap carried 3.6 pF of MIM (two 30 x 30 um units, 3,600 um2 for both taps, more than the whole capacitor array of the MDAC with its dummies).
+   In the comparator bench, with both comparators firing on the same taps, that held the kick to 3.3 mV at ff_hot.
+   The string's 54 kohm then restores a tap with a time constant near 0.2 us, so 0.45 to 0.49 mV was still left at the next decision (ff_hot, ss_cold).
+   With 1 pF a tap the kick is 7.4 to 11.4 mV over the five corners, the trip point moves by 4.6 to 6.6 mV (from +2.5 to +3.6 mV to -1.5 to -3.3 mV), and 0.05 to 0.14 mV is left at the next decision.
+   With 0.5 pF the trip point moves by 11 to 12 mV.
+   The kick is allowed about a tenth of the 60 mV offset limit, so each tap now has one 22 x 22 um unit (1 pF, 968 um2 for both taps).
+   That saves about 2,600 um2 against 3.6 pF and about 18,800 um2 against the first 20 pF.
+   The kick's shift opposes the one from the signal side, so the offset over 30 fixed-seed samples at tt is 25.2 mV at 3 sigma (28.7 mV before), and the decision time is unchanged (2.1 to 3.7 ns).
+   Shown by the comparator bench at the five corners with 3.6 pF and 1 pF a tap, with 0.5 pF at ff_hot and ss_cold (hand runs), and over its 30 samples at tt.
+
+Settling bench voided after the mdac split
+   Once the mdac became the ota and mdac_array, x was no longer xmdac.xa but xmdac.xarray.xa.
+   ngspice then voided every settling run, because reset_x_mv was built from vectors that did not exist.
+   The bench now reads x through mdac_array.
+   Shown by the settling bench at tt.
+
+Bench run time
+   The settling bench ran six transients of 6.5 to 7.7 us, each after four idle periods, and took 15 to 17 core-minutes a corner.
+   One transient a sign now covers the transfer of a full-scale step, the amplify of that hold with the pairs crossed and P3's hold, each held open 2 us, and makes every read that the six runs made.
+   The MDAC fixture runs three idle periods instead of four.
+   With three, the output common mode at the start of P1 is within 2 mV (ss_cold) and 3 mV (tt) of its settled level, while with two it is still 15 to 16 mV away.
+   The settling bench now takes 5 to 6.6 core-minutes a corner.
+   At tt, ss_cold and ff_hot every settling figure stays within 0.05 mV of its old value (limit 0.6 mV), reset_x_mv within 0.16 mV (limit 5 mV) and r0_spread_mv within 0.007 mV (limit 1.56 mV).
+   The amplify's final value at ss_cold moved by 0.2 mV, because the amplify now follows a transfer held open 2 us. With four idle periods the new deck gives the same final value, so the shorter warm-up is not the cause.
+   The startup bench stops 10 ns before the clk edge that ends valid instead of simulating the next sample, and prints no figure if its code window is cut short.
+   Shown by hand runs of the old and new decks at tt, ss_cold and ff_hot on one netlist.

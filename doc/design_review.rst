@@ -88,8 +88,8 @@ Second review
    * - 3
      - The assembled MDAC core is never checked by LVS or extracted, so a routing swap or 3 fF on x would pass every leaf.
      - serious
-     - Not built yet. The core is to be drawn as one assembled cell and its extraction used by the stability, settling and converter benches.
-     - listed in signoff/pending
+     - The core is drawn as the leaves ota_core, boost_n, boost_p and mdac_array and the assemblies ota and mdac. The locked rows simulate the ota's extracted leaves. mdac_array is simulated from its schematic while its wiring is redrawn, because its first extraction broke the settling and the conversion (see the design notes).
+     - LVS of mdac and mdac_array and their extracted Cs/Cf rows (mdac_cap_ratio, mdac_array_cap_ratio) in signoff/burcyc_core.toml; the switch array's extraction in the locked rows is listed in signoff/pending
    * - 4
      - A settling read at the early edge lies up to 42 ns after the 350 ns point, which hides a sixfold error.
      - moderate
@@ -118,13 +118,13 @@ The revised plan was reviewed again before the corners and drawn-core work, from
    * - 7b
      - A flat OTA layout hides the booster loops that boost_loop breaks.
      - serious
-     - ota_core, boost_n and boost_p are to be drawn as separate leaves, with ota as an assembly.
-     - not built yet (signoff/pending)
+     - ota_core, boost_n and boost_p are drawn as separate leaves, with ota as an assembly.
+     - boost_loop on the leaves' extractions in signoff/burcyc.toml (row booster_phase_margin); LVS of ota in signoff/burcyc_core.toml
    * - 8b
      - Once a block is drawn, a fault that patches its schematic alone no longer reaches the simulated extraction.
      - serious
-     - A fault in a drawn block is to patch its layout script and its schematic together, with build = "make layout".
-     - not built yet (signoff/pending)
+     - booster_inputs_swapped patches the ota's level and its drawn assembly together, with build = "make layout". A layout fault, input_finger_slip, gives one finger of the drawn input pair the other input.
+     - the faults check of signoff/burcyc.toml (spec:ota_dc_gain) and of signoff/burcyc_core.toml (lvs:ota_core)
    * - 9b
      - The CPU time of a whole CI run could pass 120 minutes on a 2-core machine.
      - serious
@@ -143,8 +143,8 @@ The revised plan was reviewed again before the corners and drawn-core work, from
    * - 12b
      - The wires between the OTA and the switch array lie in neither leaf's extraction, and cm_loop in a held phase shows only the continuous-time loop.
      - note
-     - The assembly's extraction is to give the ratio; cm_loop is to show a common-mode step decaying from refresh to refresh.
-     - not built yet (signoff/pending)
+     - The mdac assembly's extraction gives the ratio. cm_loop prints refresh_decay, the ratio of a common-mode step two refreshes apart.
+     - row mdac_cap_ratio in signoff/burcyc_core.toml; cm_loop
    * - 13
      - In reset the x switches were commanded on but had never been off, so their bootstraps were never charged and the OTA was not in unity feedback.
      - serious
@@ -155,3 +155,8 @@ The revised plan was reviewed again before the corners and drawn-core work, from
      - serious
      - Delays are resistor and MIM sections read by short-channel inverters, in the clock generator and in the drivers.
      - rows clkgen_stress and converter_stress
+   * - 15
+     - diff_loop and cm_loop stood 400 ohm resistors in for every switch, which the specification does not allow between the IP's blocks, and carried two copies of one fixture.
+     - serious
+     - Both benches break the loop at the pins between the ota and mdac_array with every real switch of the phase in place, hold the phase open in a transient that carries both of Middlebrook's injections as tones, and share one fixture. A short script reads the margin.
+     - rows phase_margin and cmfb_phase_margin; tests/test_loop_margin.py

@@ -209,7 +209,7 @@ def test_every_mosfet_of_the_macro_has_its_pairs(tmp_path):
     pairs = converter.stressed_pairs(cells)
     assert len(pairs) > 1000
     assert all(first != second for first, second in pairs)
-    assert any("xdut.xmdac.xsw.xina.xmng1" in where for where in pairs.values())
+    assert any("xdut.xmdac.xarray.xsw.xina.xmng1" in where for where in pairs.values())
     assert ("0", "xctrl.xbuf_samp.a_27_47#") in pairs
 
 

@@ -91,7 +91,7 @@ make test       # pytest, then signoff run on each configuration in signoff/, th
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off.
 While rows stand in signoff/pending the verdict is `SIGNOFF OPEN`, which `make test` accepts and prints together with the pending list.
 
-Other targets: `make cosim` builds the Verilator library, `make sizing` rebuilds the gm/ID tables and sizes (build/sizing/), `make ctrl-cells` prints the logic's cell count, `make layout` draws the OTA's cells into build/layout/ with Magic, and `make layout-png` renders doc/ota_layout.png from that GDS.
+Other targets: `make cosim` builds the Verilator library, `make sizing` rebuilds the gm/ID tables and sizes (build/sizing/), `make ctrl-cells` prints the logic's cell count, `make layout` draws the core's cells into build/layout/ with Magic, and `make layout-png` renders doc/ota_layout.png and doc/mdac_layout.png from that GDS.
 
 Longer runs, whose results are recorded in doc/, are make targets outside CI:
 
@@ -128,7 +128,7 @@ The device counts come from the LVS of the first-cut run, and the sizes and wiri
 
 | folder | contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block; mdac.spice and burcyc.spice join them |
+| cells/ | one SPICE subcircuit a block; ota.spice, mdac.spice and burcyc.spice are levels that join them |
 | rtl/ | burcyc_ctrl and its d_cosim wrapper |
 | benches/ | ngspice decks and the converter's command bench |
 | sizing/ | gm/ID tables from ngspice sweeps and the sizing script |
