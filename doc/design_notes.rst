@@ -213,7 +213,7 @@ Integer MIM sizes
    A MIM size given as the integer 7 made the script's size / 4 an integer division, and two vias 0.4 um apart left a notch in metal3 (met3.2). Sizes are now given as decimals.
 
 MIM bottom-plate spacing
-   MIM bottom plates need 1.2 um to other metal3 and to each other (capm.2b, capm.11), so the capacitor array's column gap is 5.7 um and its row gap 1.5 um.
+   MIM bottom plates need 1.2 um to other metal3 and to each other (capm.2b, capm.11). The first array had a column gap of 5.7 um and a row gap of 1.5 um. With the shields of the later wiring the gaps are 9.2 um and 3.0 um.
 
 Track lists overwritten in the scripts
    A reused variable name drew only four of the bus tracks, and LVS showed the missing port labels. The variables were renamed.
@@ -229,8 +229,23 @@ Deep n-well junction on the boost node
 
 Capacitor ratio pulled by the bus
    The first extraction gave Cs/Cf of 0.99 and 0.98, with op, on and bfb coupling into x.
-   The x group moved to the bottom of the bus between static nets, the bootstrapped switch's output channel moved away from its input and reference, and vss shields went into the capacitor gaps.
+   In that first drawing the x group moved to the bottom of the bus between static nets, the bootstrapped switch's output channel moved away from its input and reference, and vss shields went into the capacitor gaps.
    The ratio rows read within 0.22 % at tt, ss_cold and ff_hot. At ff_hot, leakage on the floating x added about 0.1 %, so the ratio bench reads short windows and subtracts the drift.
+
+Switch array wiring that slowed the residue
+   With the first extraction of mdac_array in place of its schematic, the amplify residue was still 1.1 mV from its final value 350 ns into the phase at tt (limit 0.6 mV), and the converter read 12 to 18 LSB low at tt.
+   The bus ran the ota's nets, vcmfb, op, on and the clocks along the whole 590 um array beside fixed neighbours: amp_inp to amp_inn 44 fF, amp_op to amp_on 51 fF, vcmfb to p2 39 fF, op to crossed_outb 35 fF (a control beside its own switch's output), on to bsa 31 fF, and 41 fF from vcm to one side of each ota pair alone.
+   A capacitance between the two nets of a pair counts twice in differential mode, so the feedback factor fell and the loop crossovers dropped to 3 to 6 MHz, while the clock and vcm couplings kicked the residue and the common mode.
+   Tracks now run only between their own drops, with ports labelled where they end, every signal has vss on both sides, the a side runs above the b side with the controls and the ota's nets between them, and the switches' controls sit beyond vss.
+   Every coupling within a pair and to a clock or control is now under 3 fF, and the residue settles to 0.09 mV at tt and 0.23 mV at ss_hot.
+   x still carries 55 to 59 fF beyond the MIM's own fringe, from the array's channels, the switches' wiring and a 160 um bus track, and the bf pair differs by 6.7 fF between the sides.
+   Removing the vss between the bottom- and top-plate channels of the capacitor array let tb couple to bsa and pulled one side's ratio 0.57 % low, so that shield stays.
+   Shown by the extraction's couplings summed per net pair, the settling bench at tt and ss_hot, and two-input converter runs at tt and ss_hot (within 1 LSB, gain error -2.2 LSB).
+
+Boost lowered by the wiring
+   On the drawn array the boosted gates reached 2.11 V instead of about 2.43 V in diff_loop's transfer configuration at tt, because the gate and top wiring of each bootstrapped switch added about 24 fF to the 0.1 pF capacitor's load.
+   Gate and top now run side by side next to the devices, which cuts that load to 19 fF and lifts the gates to 2.18 V. A boost capacitor of 0.2 to 0.3 pF would restore the full boost.
+   Shown by a hand run of diff_loop's transfer configuration at tt.
 
 Benches
 -------

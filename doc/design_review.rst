@@ -88,8 +88,8 @@ Second review
    * - 3
      - The assembled MDAC core is never checked by LVS or extracted, so a routing swap or 3 fF on x would pass every leaf.
      - serious
-     - The core is drawn as the leaves ota_core, boost_n, boost_p and mdac_array and the assemblies ota and mdac. The locked rows simulate the ota's extracted leaves. mdac_array is simulated from its schematic while its wiring is redrawn, because its first extraction broke the settling and the conversion (see the design notes).
-     - LVS of mdac and mdac_array and their extracted Cs/Cf rows (mdac_cap_ratio, mdac_array_cap_ratio) in signoff/burcyc_core.toml; the switch array's extraction in the locked rows is listed in signoff/pending
+     - The core is drawn as the leaves ota_core, boost_n, boost_p and mdac_array and the assemblies ota and mdac. The locked rows simulate the extractions of all four leaves. The first wiring of mdac_array broke the settling and the conversion, and was redrawn with shields (see the design notes).
+     - LVS of mdac and mdac_array and their extracted Cs/Cf rows (mdac_cap_ratio, mdac_array_cap_ratio) in signoff/burcyc_core.toml; residue_settling, dc_inputs and the loop rows on the extractions
    * - 4
      - A settling read at the early edge lies up to 42 ns after the 350 ns point, which hides a sixfold error.
      - moderate
