@@ -242,6 +242,12 @@ Switch array wiring that slowed the residue
    Removing the vss between the bottom- and top-plate channels of the capacitor array let tb couple to bsa and pulled one side's ratio 0.57 % low, so that shield stays.
    Shown by the extraction's couplings summed per net pair, the settling bench at tt and ss_hot, and two-input converter runs at tt and ss_hot (within 1 LSB, gain error -2.2 LSB).
 
+Mismatch samples off by the extracted ratio
+   On the rewired extraction of mdac_array, fixed-seed sample 1 at tt converted 37, 573 and 986 with errors of -1, -2 and -3 LSB (offset -1.96 LSB, gain error -2.15 LSB), one past the row's 2 LSB.
+   The extracted Cs/Cf departs 0.16 to 0.20 % from 1 (rows mdac_cap_ratio and mdac_array_cap_ratio), which gives about -1 to -2 LSB of gain error at every corner on top of the kit's MIM mismatch, while the schematic's samples had stayed within 1 LSB.
+   Not fixed yet. The x and t wiring of Cs and Cf must be balanced so that the extracted ratio comes within a few hundredths of a percent.
+   Shown by the clean-clone CI run of 198a22c (row dc_inputs_mismatch, and the converter's gain error of -0.8 to -2.1 LSB over the five corners).
+
 Boost lowered by the wiring
    On the drawn array the boosted gates reached 2.11 V instead of about 2.43 V in diff_loop's transfer configuration at tt, because the gate and top wiring of each bootstrapped switch added about 24 fF to the 0.1 pF capacitor's load.
    Gate and top now run side by side next to the devices, which cuts that load to 19 fF and lifts the gates to 2.18 V. A boost capacitor of 0.2 to 0.3 pF would restore the full boost.
