@@ -245,8 +245,19 @@ Switch array wiring that slowed the residue
 Mismatch samples off by the extracted ratio
    On the rewired extraction of mdac_array, fixed-seed sample 1 at tt converted 37, 573 and 986 with errors of -1, -2 and -3 LSB (offset -1.96 LSB, gain error -2.15 LSB), one past the row's 2 LSB.
    The extracted Cs/Cf departs 0.16 to 0.20 % from 1 (rows mdac_cap_ratio and mdac_array_cap_ratio), which gives about -1 to -2 LSB of gain error at every corner on top of the kit's MIM mismatch, while the schematic's samples had stayed within 1 LSB.
-   Not fixed yet. The x and t wiring of Cs and Cf must be balanced so that the extracted ratio comes within a few hundredths of a percent.
+   The wiring of Cs and Cf is now balanced (see below), and the ratio rows hold it within 0.05 %.
    Shown by the clean-clone CI run of 198a22c (row dc_inputs_mismatch, and the converter's gain error of -0.8 to -2.1 LSB over the five corners).
+
+Capacitor ratio pulled by the reset switch
+   After the rewiring, Cs/Cf read 0.9988 on side a and 0.9982 on side b at tt, and departed 0.16 to 0.20 % from 1 over tt, ss_cold and ff_hot.
+   Cf carried about 1 fF more wiring than Cs on each side. The x reset switch couples op and on into x by 0.92 to 0.95 fF, about 0.56 fF of it inside the switch's own cell, while the bottom plates of Cs had no such path.
+   On side a the riser of bsa also ran 6.3 um from that of xa across the whole bus and added 0.75 fF to Cs, and the riser of bsb ran beside ta and took 0.22 fF from it, so the two sides differed by 0.06 %.
+   A vss riser on metal4 now runs beside a bottom plate's riser wherever a top plate's riser lies within the extraction's 8 um halo.
+   Under the capacitor array, a stub of each side's Cs bottom plate runs beside that side's top-plate track (about 16 um for bsa and 13 um for bsb) and gives Cs the coupling that the reset switch gives Cf.
+   With equal stubs side b read 0.02 % higher than side a, so the stub lengths were trimmed on the ratio bench at tt. The other corners followed without retuning.
+   Both ratio rows now read within 0.005 % at tt, ss_cold and ff_hot, against a limit tightened from 0.25 % to 0.05 %. x carries the same wiring as before (59.3 and 55.4 fF beyond the MIM's fringe), and ta and tb carry 0.4 to 0.5 fF more.
+   A first drawing with the shields alone read -0.22 % and -0.18 %, and the shield vias first failed metal3's minimum area until their pads were widened.
+   Shown by the ratio benches on mdac_array and mdac at tt, ss_cold and ff_hot, by the extraction's couplings summed per net pair, by the settling bench at tt (amplify residue within 0.09 mV) and by a whole run of signoff/burcyc_core.toml (SIGNOFF PASS), all on the worktree of this change.
 
 Boost lowered by the wiring
    On the drawn array the boosted gates reached 2.11 V instead of about 2.43 V in diff_loop's transfer configuration at tt, because the gate and top wiring of each bootstrapped switch added about 24 fF to the 0.1 pF capacitor's load.

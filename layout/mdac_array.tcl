@@ -219,6 +219,7 @@ set right_edge [expr {max($upper_next, $lower_next) + 4.0}]
 # tracks it crosses, and the pads at its ends are widened to metal3's least area.
 set ends {}
 set drop_xs {}
+set risers {}
 foreach drop $drops {
     lassign $drop net x side
     lappend drop_xs $x
@@ -237,9 +238,25 @@ foreach drop $drops {
         rect metal4 [expr {$x - 0.15}] [expr {min($y, $turn)}] [expr {$x + 0.15}] [expr {max($y, $turn)}]
         rect metal3 [expr {$x - 0.21}] [expr {$y - 0.3}] [expr {$x + 0.21}] [expr {$y + 0.3}]
         via $x $y 2 4
+        lappend risers $net $x $y
     } else {
         rect metal3 [expr {$x - 0.15}] [expr {min($y, $edge)}] [expr {$x + 0.15}] [expr {max($y, $edge)}]
         via $x $y 2 3
+    }
+}
+
+# vss on metal4 beside a bottom plate's riser wherever a top plate's riser runs within the
+# extraction's 8 um halo, since the pair would otherwise couple along the whole bus
+set rail [dict get $rails vss,lower]
+foreach {net x y} $risers {
+    if {$net ni {bsa bsb bfa bfb}} continue
+    foreach {other other_x other_y} $risers {
+        if {$other ni {xa xb ta tb} || abs($other_x - $x) > 8.0} continue
+        set shield_x [expr {$other_x > $x ? $x + 1.0 : $x - 1.0}]
+        rect metal4 [expr {$shield_x - 0.15}] [expr {$rail - 0.16}] \
+            [expr {$shield_x + 0.15}] [expr {min($y, $other_y) + 0.5}]
+        rect metal3 [expr {$shield_x - 0.21}] [expr {$rail - 0.3}] [expr {$shield_x + 0.21}] [expr {$rail + 0.3}]
+        via $shield_x $rail 2 4
     }
 }
 

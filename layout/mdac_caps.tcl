@@ -38,6 +38,12 @@ set tracks {
 set shields {-1.7 -3.1 -4.5 -5.9 -8.7 -11.5 -14.3}
 set bottom -17.1
 
+# bottom-plate stubs (net, gap and slot of its channel, height, left end) beside their own
+# side's top-plate track. They give cs the coupling that the x reset switch gives cf from
+# op and on. Their lengths were trimmed on the extracted ratio at tt, and b's is shorter
+# because that side read 0.02 % higher than a with equal stubs.
+set stubs {bsa 2 2 -6.6 44.1 bsb 2 0 -9.4 45.8}
+
 proc slot_x {gap slot} {
     global column_pitch unit_width
     return [expr {$gap * $column_pitch + $unit_width + 1.4 + 0.7 * $slot}]
@@ -146,6 +152,15 @@ foreach key [dict keys $reach] {
     }
     rect metal3 [expr {$cx - 0.15}] $low [expr {$cx + 0.15}] [expr {[tcl::mathfunc::max {*}[dict get $reach $key]] + 0.165}]
 }
+
+# stubs on their channels
+foreach {net gap slot y left} $stubs {
+    set cx [slot_x $gap $slot]
+    rect metal3 [expr {$cx - 0.15}] [expr {$y - 0.165}] [expr {$cx + 0.15}] [dict get $tracks $net]
+    via $cx $y 2 3
+    rect metal2 $left [expr {$y - 0.15}] [expr {$cx + 0.19}] [expr {$y + 0.15}]
+}
+
 foreach {net track_y} $tracks {
     set xs [dict get $ends $net]
     rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}] [expr {$track_y - 0.15}] \
