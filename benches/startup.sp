@@ -6,13 +6,14 @@
 * clock period
 .param period=833.333n
 * supply ramp time
-.param ramp=5u
-* reset release, at a falling clk edge after the ramp
-.param release={6.5*period+100n}
+.param ramp=1u
+* reset release, at a falling clk edge once the bias has settled
+* The bias settles within 0.9 us of the ramp's end at tt.
+.param release={2.5*period+100n}
 * differential input
 .param vd=0.3137
 * run end, 10 ns before the clk edge that ends valid
-.param stop={100n+20*period-10n}
+.param stop={100n+16*period-10n}
 .csparam period={period} release={release} vd={vd} stop={stop}
 
 * supplies ramp together from 0 V
@@ -58,6 +59,9 @@ ccode3 code3 0 10f
 ccode2 code2 0 10f
 ccode1 code1 0 10f
 ccode0 code0 0 10f
+
+* bypass, as in the converter bench
+.options bypass=1
 
 .control
 set num_threads=1

@@ -338,3 +338,29 @@ Bench run time
    The amplify's final value at ss_cold moved by 0.2 mV, because the amplify now follows a transfer held open 2 us. With four idle periods the new deck gives the same final value, so the shorter warm-up is not the cause.
    The startup bench stops 10 ns before the clk edge that ends valid instead of simulating the next sample, and prints no figure if its code window is cut short.
    Shown by hand runs of the old and new decks at tt, ss_cold and ff_hot on one netlist.
+
+Cost of a clock period
+   The whole converter on the extracted core took 24.1 core-seconds a simulated period at tt, against an aim of 10.
+   A profile of one conversion (ngspice's statistics read at the phase boundaries of its twelve periods) puts 95 % of the Newton iterations in the 90 ns around each clk edge.
+   There the points come in bursts of 40 to 60 at every phase edge (p2e, p2, p1 and p1e at the rise, p1e, p1, p2 and p2e at the fall), about 5 ns apart, with one point rejected for every 2.5 accepted and 4.2 iterations a point.
+   In the quiet part of each phase the step already sits at its 10 ns maximum, and 76 % of the time goes into loading the devices.
+   Each candidate was tried alone on the same netlists, converting codes 37 and 986 (29 periods), and none other than bypass changed the cost by more than the run-to-run spread of about 2 %.
+
+   =========================================  ==========  =========  ========  ===================================
+   trial                                      tt (s)      ff_hot (s) codes     effect
+   =========================================  ==========  =========  ========  ===================================
+   reference (trapezoidal, klu)               702         703        38, 985   (ff_hot 39, 985)
+   gear integration                           942                    38, 985   37 % more accepted points
+   itl4 = 30                                  709                    38, 985   same points and iterations
+   newtrunc                                   726                    38, 985   same points and iterations
+   maximum step 50 ns                         708                    38, 985   2.5 % fewer iterations
+   straight exchange switches kept closed     695                    38, 985   4 % fewer iterations
+   bypass = 1                                 608         613        38, 986   residue +0.07 mV (ff_hot +0.10 mV)
+   =========================================  ==========  =========  ========  ===================================
+
+   The straight switches switch at the same phase edges as the others, so keeping them closed removes no burst and was not adopted. Gear and a longer maximum step were not adopted either.
+   Bypass skips a device whose terminals moved less than the tolerance. It moved the first hold's residue by 0.07 mV at tt and 0.10 mV at ff_hot, which doubles in each later cycle as any input-referred error does, and it is used in the converter and startup benches.
+   The startup bench had the default solver and took 69 core-minutes over the five corners in the clean-clone run of 844a138, about 830 core-seconds a corner. With klu it took 427 core-seconds at tt, and klu now serves every deck through the sign-off configuration.
+   The startup ramp went from 5 us to 1 us, because the bias settles within 0.9 us of the ramp's end at tt, and the run is four periods shorter (389 core-seconds at tt). The code stayed 713 (1 LSB) at tt, ss_cold and ff_hot.
+   The target is not met. Fewer or slower phase edges, or a smaller core, are what would move it.
+   Shown by hand runs of the converter deck of a signoff sim run of 8efbe9b (codes 37 and 986 at tt and ff_hot) with ngspice's rusage at each phase boundary, and by the startup bench at tt, ss_cold and ff_hot.
