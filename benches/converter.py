@@ -243,8 +243,14 @@ set num_threads=1
 * ngspice lowers trtol to 1 whenever an xspice device is present, which doubles the run time
 set xtrtol=7
 shell ln -sf {ROOT}/build/cosim/burcyc_ctrl_cosim.so ctrl_cosim.so
-save {waves} {nodes} i(vdda) i(vrefp) i(vrefn) i(vcm)
+save {waves} {nodes} v(xdut.op) v(xdut.on) i(vdda) i(vrefp) i(vrefn) i(vcm)
 tran 10n {stop}
+
+* the ota's own offset, read in reset, where x sits on the outputs (p2 of the last idle period)
+let reset_difference = v(xdut.op) - v(xdut.on)
+meas tran reset_offset avg reset_difference from={opening(0) - PERIOD / 2 + 50e-9} to={opening(0) - 30e-9}
+echo "reset_offset = $&reset_offset"
+
 meas tran idda avg i(vdda) from={opening(0)} to={opening(count)}
 meas tran irefp avg i(vrefp) from={opening(0)} to={opening(count)}
 meas tran irefn avg i(vrefn) from={opening(0)} to={opening(count)}
@@ -268,11 +274,14 @@ def columns(path, count):
     return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
 
 
+MEASURES = ("analog_current", "refp_current", "refn_current", "reset_offset")
+
+
 def figures(log):
     found = {}
     for line in log.splitlines():
         name, equal, value = line.partition(" = ")
-        if equal and name.strip() in ("analog_current", "refp_current", "refn_current"):
+        if equal and name.strip() in MEASURES:
             found[name.strip()] = float(value)
     return found
 
@@ -329,10 +338,11 @@ def main(argv=None):
 
     # power
     measured = figures(done.stdout)
-    if set(measured) != {"analog_current", "refp_current", "refn_current"}:
-        sys.exit(f"the supply measures are missing; see {folder / 'converter.log'}")
+    if set(measured) != set(MEASURES):
+        sys.exit(f"the supply or reset measures are missing; see {folder / 'converter.log'}")
     print(f"power_uw = {-measured['analog_current'] * vdd * 1e6:.3f}")
     print(f"reference_current_ua = {-measured['refp_current'] * 1e6:.3f}")
+    print(f"ota_reset_offset_mv = {measured['reset_offset'] * 1e3:.3f}")
 
     # timing and stress
     phases = {name: wave[name] for name in PHASES}

@@ -1,25 +1,7 @@
 * ota_ac's fixture and measures, shared by the deck on the ota's level (ota_ac.sp)
 * and the deck on the drawn ota assembly (ota_ac_drawn.sp)
 
-* input and output common mode
-.param vcm=0.85
-
-* supply and bias
-vsupply vdda 0 {vdd}
-ibias 0 vbn dc 1u
-rbias vbn 0 10meg
-xbias vbn vbp vrn vrp vcb vdda 0 bias
-
-* vcm pin, also the dac level
-vcm_source vcm_source 0 {vcm}
-rvcm vcm_source vcm 50
-cvcm vcm 0 20p
-
-* cmfb phase, amplify
-vp1 p1 0 0
-vp1b p1b 0 {vdd}
-vp2 p2 0 {vdd}
-vp2b p2b 0 0
+.include ota_supply.spice
 
 * ota, closed through 1 TH at dc and open above a few mHz
 * the drive and coupling capacitors stay at 1 uF, since 1 TF spoils the ac solution at ss_cold
@@ -32,14 +14,6 @@ cdrive_p inp drive_p 1u
 cdrive_n inn drive_n 1u
 vdrive_p drive_p 0 dc 0 ac 0.5
 vdrive_n drive_n 0 dc 0 ac 0.5 180
-
-* sinks held by the search
-* the cmfb output is coupled through 1 uF, because the leakage of its open switches
-* would otherwise outweigh the 1 Tohm hold and set the level
-vgate_level gate_level 0 0.6
-rgate_level gate_level vcmfb 1e12
-xcmfb op on cmfb_out vcm vbn p1 p1b p2 p2b vdda 0 cmfb
-ccouple cmfb_out vcmfb 1u
 
 * amplify loads
 * the switches are bootstrapped and carry no boost in .ac, so each closed one is a

@@ -8,9 +8,12 @@ xinfa vinp bfa vinp ins insb vdda vss bootsw
 xinb vinn bsb vinn ins insb vdda vss bootsw
 xinfb vinn bfb vinn ins insb vdda vss bootsw
 
-* unity feedback for input offset sampling
-xxoa op xa op xo xob vdda vss bootsw
-xxob on xb on xo xob vdda vss bootsw
+* unity feedback for input offset sampling, boosted from vcm
+* Boosted from op and on, the switches pulled the outputs 0.12 V down as they opened
+* and x followed through the closing channel, so x was sampled while slewing and the
+* mismatch between the sides left a few mV of offset that the crossing does not cancel.
+xxoa op xa vcm xo xob vdda vss bootsw
+xxob on xb vcm xo xob vdda vss bootsw
 
 * feedback capacitor bottom plates to the outputs
 xcfa op bfa op cfo cfob vdda vss bootsw

@@ -130,6 +130,21 @@ Sampling capacitor leaving a loose x
    Shown by a hand transient holding P3 after the crossing: 0.75985 V with the crossing against 0.75983 V without it.
    With 3 mV in series with one input gate, the hold of P3 moves by -3.2 mV without the crossing and by +3.0 mV with it, so the offset that the ten holds add cancels.
 
+Offset sampled on a slewing x
+   On the extraction, the three fixed-seed samples of dc_inputs_mismatch at tt converted with offsets of -1.96, +1.04 and +1.36 LSB, about what the ota's offset would give if it were not cancelled.
+   Residue traces of the first conversion in the same samples showed that the exchange works. The holds and amplifies from P2 on added +0.02, -0.03 and -0.35 mV at the input, with the ota's offset at -3.34, +4.47 and -3.50 mV.
+   The error came from P1, where the transfer read -3.84, +1.29 and +1.88 mV from the input, in sample 3 with the opposite sign to the ota's offset.
+   The x switches took their bootstrap from op and on. As they opened, the bootstrap tied its reference to the falling bottom plate and pulled the outputs 0.12 V down within a nanosecond. x followed through the closing channel, so it was sampled while slewing and the mismatch between the sides was left on it.
+   The x switches now take their bootstrap from vcm, and the outputs move 10 mV at that edge.
+   The transfer then reads -0.07 and -0.05 mV from the input in samples 1 and 2, and the three samples convert 37, 573 and 986 with errors of +1, 0 and 0 LSB (offset +0.36 LSB, gain error -1.12 LSB, on the drawn pair before its wiring was balanced).
+   Shown by residue traces of the converter bench's deck cut to one conversion at tt (hand runs, samples 1 to 3 before and 1 and 2 after) and by the converter_mismatch bench at tt.
+
+Mismatch draws follow the deck
+   At seeds 1 to 3 the ota_offset bench reads -1.20, +3.92 and +1.72 mV, while the converter's ota at the same seeds sits at -3.34, +4.47 and -3.50 mV in reset.
+   ngspice draws mismatch in the order that devices are instanced, so a seed does not give the same devices in two decks.
+   The ota_offset row therefore gives the spread of the ota's offset, and the converter bench prints its own ota's offset, read in reset, beside its offset and gain error.
+   Shown by the ota_offset bench and the residue traces at tt.
+
 Output switches boosted from a floating node
    The crossing switches on the output side first took their bootstrap reference from the mdac's outputs, which float in the gaps.
    Each edge drew the bootstrap's charge from there, and in reset the outputs fell from 0.88 V to 0.12 V in every gap.
@@ -245,6 +260,7 @@ Switch array wiring that slowed the residue
 Mismatch samples off by the extracted ratio
    On the rewired extraction of mdac_array, fixed-seed sample 1 at tt converted 37, 573 and 986 with errors of -1, -2 and -3 LSB (offset -1.96 LSB, gain error -2.15 LSB), one past the row's 2 LSB.
    The extracted Cs/Cf departs 0.16 to 0.20 % from 1 (rows mdac_cap_ratio and mdac_array_cap_ratio), which gives about -1 to -2 LSB of gain error at every corner on top of the kit's MIM mismatch, while the schematic's samples had stayed within 1 LSB.
+   The offset of -1.96 LSB was not the ratio's. It came from the x switches' drag in P1 (see Offset sampled on a slewing x).
    The wiring of Cs and Cf is now balanced (see below), and the ratio rows hold it within 0.05 %.
    Shown by the clean-clone CI run of 198a22c (row dc_inputs_mismatch, and the converter's gain error of -0.8 to -2.1 LSB over the five corners).
 

@@ -35,8 +35,8 @@ set switches {
     xdnb {vrefp bsb vrefp dacn dacnb}
     xdza {vcm bsa vcm dacz daczb}
     xdzb {vcm bsb vcm dacz daczb}
-    xxoa {op xa op xo xob}
-    xxob {on xb on xo xob}
+    xxoa {op xa vcm xo xob}
+    xxob {on xb vcm xo xob}
     xsin {xa amp_inn vcm straight_in straight_inb}
     xcin {xa amp_inp vcm crossed_in crossed_inb}
     xsip {xb amp_inp vcm straight_in straight_inb}

@@ -168,6 +168,11 @@ def test_supply_figures_parsed():
     assert found == {"analog_current": -2.7e-05, "refp_current": 1e-06}
 
 
+def test_reset_offset_parsed():
+    found = converter.figures("reset_offset = -3.34e-03\nanalog_current = -2.7e-05\n")
+    assert found == {"reset_offset": -3.34e-03, "analog_current": -2.7e-05}
+
+
 def test_garbled_supply_figure_fails():
     with pytest.raises(ValueError):
         converter.figures("analog_current = failed\n")
