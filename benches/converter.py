@@ -248,8 +248,8 @@ tran 10n {stop}
 
 * the ota's own offset, read in reset, where x sits on the outputs (p2 of the last idle period)
 let reset_difference = v(xdut.op) - v(xdut.on)
-meas tran reset_offset avg reset_difference from={opening(0) - PERIOD / 2 + 50e-9} to={opening(0) - 30e-9}
-echo "reset_offset = $&reset_offset"
+meas tran reset_mean avg reset_difference from={opening(0) - PERIOD / 2 + 50e-9} to={opening(0) - 30e-9}
+echo "reset_offset = $&reset_mean"
 
 meas tran idda avg i(vdda) from={opening(0)} to={opening(count)}
 meas tran irefp avg i(vrefp) from={opening(0)} to={opening(count)}

@@ -30,6 +30,7 @@ class Sample:
     errors: list
     offset: float
     gain: float
+    ota_offset: float
 
     @property
     def worst(self):
@@ -53,7 +54,7 @@ def number(text, name, path):
 def read_sample(path):
     if not path.is_file():
         raise TableError(f"{path} is missing")
-    seed = corner = offset = gain = None
+    seed = corner = offset = gain = ota_offset = None
     ideal = []
     errors = []
     for line in path.read_text().splitlines():
@@ -70,13 +71,17 @@ def read_sample(path):
                 offset = number(value, name, path)
             elif name == "gain_error_lsb":
                 gain = number(value, name, path)
+            elif name == "ota_reset_offset_mv":
+                ota_offset = number(value, name, path)
     if seed is None:
         raise TableError(f"{path} names no seed")
     if not errors or len(errors) != len(ideal):
         raise TableError(f"{path} holds {len(errors)} code errors for {len(ideal)} conversions")
     if len(set(ideal)) > 1 and (offset is None or gain is None):
         raise TableError(f"{path} lacks the offset or the gain error")
-    return Sample(seed, corner, ideal, errors, offset, gain)
+    if ota_offset is None:
+        raise TableError(f"{path} lacks the ota's offset read in reset")
+    return Sample(seed, corner, ideal, errors, offset, gain, ota_offset)
 
 
 def read_run(run, bench, samples):
@@ -102,9 +107,10 @@ def figure(value):
 def document(table, run):
     codes = ", ".join(str(code) for code in table[0].ideal)
     failed = sum(not sample.passed for sample in table)
-    header = ["seed", "worst error (LSB)", "offset (LSB)", "gain error (LSB)", f"within +-{LIMIT} LSB"]
+    header = ["seed", "worst error (LSB)", "offset (LSB)", "gain error (LSB)", "ota offset (mV)",
+              f"within +-{LIMIT} LSB"]
     rows = [[str(sample.seed), f"{sample.worst:+g}", figure(sample.offset), figure(sample.gain),
-             "pass" if sample.passed else "fail"] for sample in table]
+             figure(sample.ota_offset), "pass" if sample.passed else "fail"] for sample in table]
     widths = [max(len(row[column]) for row in [header, *rows]) for column in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
     lines = [
@@ -118,7 +124,9 @@ def document(table, run):
         f"A sample passes when every code lies within +-{LIMIT} LSB of ideal.",
         "",
         "Offset and gain error come from a least-squares line through code error against ideal code. "
-        "The offset is the line's error at mid-scale and the gain error its change over the 1024 codes of full scale.",
+        "The offset is the line's error at mid-scale and the gain error its change over the 1024 codes of full scale. "
+        "The ota's own offset is read in the same run as op - on in reset, where x sits on the outputs, "
+        "so it shows how much of it the converter cancels.",
         "",
         f"{len(table)} samples, {failed} failed.",
         "",

@@ -173,6 +173,16 @@ def test_reset_offset_parsed():
     assert found == {"reset_offset": -3.34e-03, "analog_current": -2.7e-05}
 
 
+def test_measure_lines_of_the_deck_parse():
+    """The log of a deck made by the bench holds meas's own lines beside the echoed figures."""
+    deck = converter.deck("header.spice", "netlist.spice", 1.8, 1.8, converter.stimulus([37])[1], 1, "c.dat", {})
+    measured = {line.split()[2] for line in deck.splitlines() if line.startswith("meas tran ")}
+    log = "".join(f"{name}        =  -2.708220e-05 from=  3.066667e-06 to=  3.407080e-06\n" for name in measured)
+    echoed = {name: float(index) for index, name in enumerate(converter.MEASURES)}
+    log += "".join(f"{name} = {value}\n" for name, value in echoed.items())
+    assert converter.figures(log) == echoed
+
+
 def test_garbled_supply_figure_fails():
     with pytest.raises(ValueError):
         converter.figures("analog_current = failed\n")

@@ -7,12 +7,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import mismatch_table  # noqa: E402
 
 
-def log(seed, errors, offset=0.25, gain=-0.5, ideal=(37, 573, 986)):
+def log(seed, errors, offset=0.25, gain=-0.5, ideal=(37, 573, 986), ota=-3.34):
     lines = [f"* corner tt, seed {seed}"]
     for conversion, (code, error) in enumerate(zip(ideal, errors)):
         lines.append(f"* conversion {conversion}: input -742.188 mV, code {code + error}, ideal {code}")
         lines.append(f"error_lsb = {error}")
-    lines += [f"offset_lsb = {offset}", f"gain_error_lsb = {gain}", "power_uw = 55.0", "vmax_pair_v = 1.8"]
+    lines += [f"offset_lsb = {offset}", f"gain_error_lsb = {gain}", "power_uw = 55.0",
+              f"ota_reset_offset_mv = {ota}", "vmax_pair_v = 1.8"]
     return "\n".join(lines) + "\n"
 
 
@@ -25,7 +26,7 @@ def run_folder(tmp_path, logs):
 
 
 def test_known_table(tmp_path):
-    run = run_folder(tmp_path, [log(1, [0, -1, 1], 0.125, 0.5), log(2, [3, 0, -1], -1.5, 2.25)])
+    run = run_folder(tmp_path, [log(1, [0, -1, 1], 0.125, 0.5, ota=4.47), log(2, [3, 0, -1], -1.5, 2.25)])
     out = tmp_path / "mismatch.rst"
     assert mismatch_table.main([str(run), "--samples", "2", "--out", str(out)]) == 0
     lines = out.read_text().splitlines()
@@ -35,7 +36,7 @@ def test_known_table(tmp_path):
     assert len(rules) == 3
     assert lines[rules[0] + 1].split()[0] == "seed"
     rows = [line.split() for line in lines[rules[1] + 1:rules[2]]]
-    assert rows == [["1", "-1", "+0.12", "+0.50", "pass"], ["2", "+3", "-1.50", "+2.25", "fail"]]
+    assert rows == [["1", "-1", "+0.12", "+0.50", "+4.47", "pass"], ["2", "+3", "-1.50", "+2.25", "-3.34", "fail"]]
     assert "codes 37, 573, 986" in out.read_text()
 
 
@@ -72,6 +73,8 @@ def test_missing_log_fails(tmp_path):
     lambda text: text.replace("error_lsb = -1\n", ""),
     lambda text: text.replace("* corner tt, seed 4\n", ""),
     lambda text: text.replace("offset_lsb = 0.25\n", ""),
+    lambda text: text.replace("ota_reset_offset_mv = -3.34\n", ""),
+    lambda text: text.replace("ota_reset_offset_mv = -3.34", "ota_reset_offset_mv = failed"),
     lambda text: "",
 ])
 def test_garbled_log_fails(tmp_path, damage):
