@@ -355,6 +355,12 @@ Bench run time
    The startup bench stops 10 ns before the clk edge that ends valid instead of simulating the next sample, and prints no figure if its code window is cut short.
    Shown by hand runs of the old and new decks at tt, ss_cold and ff_hot on one netlist.
 
+Reset offset read from the measure's own line
+   The converter bench's first read of its ota's offset in reset was a measure named reset_offset, echoed under the same name.
+   ngspice prints each measure as its name, its value and its window on one line, so the bench read that line as the figure, failed to parse it and gave no code at any corner (clean-clone CI run of 36415ab).
+   The measure is now reset_mean and only the echoed line carries reset_offset, and a test builds the log of a generated deck, measure lines included, and parses it.
+   A hand run of the deck had shown the measure's value but did not run the bench's parser.
+
 Cost of a clock period
    The whole converter on the extracted core took 24.1 core-seconds a simulated period at tt, against an aim of 10.
    A profile of one conversion (ngspice's statistics read at the phase boundaries of its twelve periods) puts 95 % of the Newton iterations in the 90 ns around each clk edge.
