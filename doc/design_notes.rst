@@ -137,6 +137,7 @@ Offset sampled on a slewing x
    The x switches took their bootstrap from op and on. As they opened, the bootstrap tied its reference to the falling bottom plate and pulled the outputs 0.12 V down within a nanosecond. x followed through the closing channel, so it was sampled while slewing and the mismatch between the sides was left on it.
    The x switches now take their bootstrap from vcm, and the outputs move 10 mV at that edge.
    The transfer then reads -0.07 and -0.05 mV from the input in samples 1 and 2, and the three samples convert 37, 573 and 986 with errors of +1, 0 and 0 LSB (offset +0.36 LSB, gain error -1.12 LSB, on the drawn pair before its wiring was balanced).
+   In the clean-clone CI run of 306abf6, on the balanced pair, the three samples convert within 1 LSB with offsets of +0.36, +0.04 and +0.04 LSB, while the converter's own ota reads -3.35, +4.41 and -3.47 mV in reset.
    Shown by residue traces of the converter bench's deck cut to one conversion at tt (hand runs, samples 1 to 3 before and 1 and 2 after) and by the converter_mismatch bench at tt.
 
 Mismatch draws follow the deck
