@@ -173,7 +173,7 @@ A profile of that run, read from ngspice's statistics at the phase boundaries of
 | p2 settling | to 30 ns before the clk rise | 78 | 2 % | 34 | 0 |
 | period | | 3,346 | | 581 | 209 |
 
-At the edges the points come in bursts of 40 to 60 at each phase edge, and each point takes 4.2 Newton iterations. In settling the step sits at its 10 ns maximum and a point takes 2.4.
+At the edges the points come in bursts of 40 to 60 at each phase edge, and each attempted point takes 4.2 Newton iterations. In settling the step sits at its 10 ns maximum and a point takes 2.4.
 Loading the devices takes 76 % of the time, factoring 9 %, solving 3 % and the truncation check 4 %.
 The trials made against this profile (gear integration, iteration and truncation options, a longer maximum step, the straight exchange switches kept closed, bypass, klu in the startup bench and a shorter startup ramp) are in the design notes, Cost of a clock period.
 
