@@ -383,7 +383,7 @@ Cost of a clock period
 
    The straight switches switch at the same phase edges as the others, so keeping them closed removes no burst and was not adopted. Gear and a longer maximum step were not adopted either.
    Bypass skips a device whose terminals moved less than the tolerance. It moved the first hold's residue by 0.07 mV at tt and 0.10 mV at ff_hot, which doubles in each later cycle as any input-referred error does, and it is used in the converter and startup benches.
-   The startup bench had the default solver and took 69 core-minutes over the five corners in the clean-clone run of 844a138, about 830 core-seconds a corner. With klu it took 427 core-seconds at tt, and klu now serves every deck through the sign-off configuration.
+   The startup bench had the default solver and took 69 core-minutes over the five corners in the clean-clone run of 844a138, about 830 core-seconds a corner. With klu it took 427 core-seconds at tt, and klu now serves every deck of signoff/burcyc.toml through its [spice] options (signoff/burcyc_core.toml, whose benches are short, keeps the default solver).
    The startup ramp went from 5 us to 1 us, because the bias settles within 0.9 us of the ramp's end at tt, and the run is four periods shorter (389 core-seconds at tt). The code stayed 713 (1 LSB) at tt, ss_cold and ff_hot.
    The target is not met. Fewer or slower phase edges, or a smaller core, are what would move it.
    Shown by hand runs of the converter deck of a signoff sim run of 8efbe9b (codes 37 and 986 at tt and ff_hot) with ngspice's rusage at each phase boundary, and by the startup bench at tt, ss_cold and ff_hot.
