@@ -310,6 +310,12 @@ Loop benches on the real switches
    Against reference runs with a 0.25 ns step and a window of 1.6 to 2.4 us, the benches read within 0.6 degrees.
    Shown by diff_loop and cm_loop at the five corners, on the schematic of mdac_array and on its extraction.
 
+Core gain measured with ideal boosters
+   The row on ota_core alone held each cascode gate with an ideal amplifier of gain 1000 that put the cascode's source on vrp or vrn, so it measured a boosted core that no drawn block can give.
+   The bench now finds, by a bisection of the gate levels in the same deck, the levels at which the cascodes' sources sit on vrp and vrn, where the drawn boosters settle, and feeds each gate through 1 Mohm.
+   Without the boost the core reads 69.5, 71.4 and 66.4 dB at tt, ss_cold and ff_hot (gm 88.5, 105.0 and 75.0 uS). A booster multiplies its cascode's output resistance by its own gain, so the row (core_gain_held_gates) asks 45 dB, the ota's 80 dB less the boosters' 35 dB.
+   Shown by `signoff sim signoff/burcyc_core.toml ota_core_gain` at the three corners of that configuration.
+
 Trip point pulled by kickback on the source
    The comparator bench's input is a 1 kohm, 1 pF source standing in for the MDAC, and its kickback moves the trip point by 4 to 5 mV at every corner.
    The offset row therefore holds this systematic shift as well as mismatch.
