@@ -16,6 +16,10 @@ cp1e p1e 0 50f
 cp2 p2 0 50f
 cp2e p2e 0 50f
 
+* gear integration at 25 ps steps, because trapezoidal steps of 50 ps rang the nand's
+* stack node below vss when early1 rose; the stress figure moves by 0.1 mV from 25 to 2 ps
+.option method=gear
+
 .control
 set num_threads=1
 * every node of the cell, for the stress check after the run
@@ -25,7 +29,7 @@ save xdut.nor1_stack xdut.early1 xdut.hold1_rc xdut.hold1_n xdut.hold1 xdut.lead
 save xdut.nor2_stack xdut.early2 xdut.hold2_rc xdut.hold2_n xdut.hold2 xdut.lead2_rc xdut.lead2_n xdut.p2e_n xdut.nand2_stack
 let tclk = 1/1.2e6
 let tstop = 50e-9 + 3.5*tclk
-tran 0.05n $&tstop
+tran 0.025n $&tstop
 set filetype=ascii
 write stress.raw
 

@@ -47,7 +47,6 @@ xnand1_pa p1e_n early1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436
 xnand1_pb p1e_n p1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum
 xnand1_nb p1e_n p1 nand1_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair
 xnand1_na nand1_stack early1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair
-xnand1_cs nand1_stack vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF slows the stack's discharge when early1 rises, which trapezoidal integration at 50 ps steps otherwise rings below vss
 xnand1_c p1e_n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 0.1 pF, as the clock nodes
 xearly_out1_p p1e p1e_n vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet
 xearly_out1_n p1e p1e_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 fF of switch gates
@@ -81,7 +80,6 @@ xnand2_pa p2e_n early2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436
 xnand2_pb p2e_n p2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum
 xnand2_nb p2e_n p2 nand2_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair
 xnand2_na nand2_stack early2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair
-xnand2_cs nand2_stack vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ as nand1_stack
 xnand2_c p2e_n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as p1e_n
 xearly_out2_p p2e p2e_n vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet
 xearly_out2_n p2e p2e_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 fF of switch gates

@@ -108,6 +108,12 @@ Clock generator edges below vss
    The bench's own input inverter on the 2 ns clock edge passes vdda by 2.3 to 3.5 mV, so a margin of exactly 0 is not reached by any CMOS gate on such an edge.
    Shown by the clkgen bench with its stress script at the five corners and seven crossings (hand runs): the margin went from -0.48 to -0.58 V to -3 to -6 mV.
 
+Stack capacitors that quieted the simulator
+   Each NAND of the early phases carried about 20 fF of MIM on its stack node, because the clkgen bench's trapezoidal steps of 50 ps rang that node below vss when early1 rose. Such a capacitor costs area in silicon for an integration artifact.
+   Both are removed, and the clkgen bench integrates with gear at 25 ps steps. At ff_cold the stress figure reads -5.1 mV at 10 ps and at 2 ps with either method and -5.0 mV at 25 ps with gear, where gear at 50 ps still read -6.2 mV at the stack. The bench takes about 48 core-seconds a corner instead of 20.
+   Over the five corners the margin is -3.7 to -5.0 mV (feedthrough at xnor1_pb, xearly_out2_n and xnand2_pb), as before the change, and gap plus lead and the lead stay within 0.2 ns of their earlier figures.
+   Shown by the clkgen bench at the five corners and hand runs at ff_cold with steps of 50, 25, 20, 10 and 2 ps.
+
 Delay stages in the drivers
    The drivers' delay stages were long-channel (l = 2 um) inverters, which showed the same fault as the clock generator: the converter's stress figure reached 2.64 V at the new delay after the sampling capacitor's top-plate control.
    Each stage is now a minimum inverter into a 50 kohm and 20 fF section.
