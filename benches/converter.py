@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 1.2e6
 CLOCK_DELAY = 100e-9
 IDLE_PERIODS = 4
+SYNC_PERIODS = 2
 PERIODS_PER_CONVERSION = 12
 VREF = 0.8
 VCM = 0.85
@@ -51,8 +52,11 @@ def opening(conversion):
 
 
 def release():
-    """Reset ends a quarter period before the first opening, while clk is low."""
-    return opening(0) - PERIOD / 4
+    """Reset ends while clk is low, a quarter period before the rise that starts the logic's synchroniser.
+
+    The first P1 opens two rises after that one, at opening(0).
+    """
+    return opening(0) - (SYNC_PERIODS + 0.25) * PERIOD
 
 
 def chosen_codes(text):
@@ -199,7 +203,7 @@ def deck(header, netlist, vdd, vddd, points, count, data, pairs, duty=0.5, commo
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* clock through 50 ohm, reset held over the idle periods and released between edges
+* clock through 50 ohm, reset released between edges two periods before the first opening
 vclk clk_source 0 {clock(vddd, duty)}
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 {release()} 0 {release() + 2e-9} {vddd})

@@ -4,7 +4,8 @@
 * logic supply
 vddd vddd 0 {vddd}
 
-* 1.2 MHz clock and reset
+* 1.2 MHz clock, and reset released while clk is low
+* the synchroniser opens the first P1 at the third clk rise after the release (3.43 us)
 vclk clk_source 0 pulse(0 {vddd} 100n 2n 2n 414.667n 833.333n)
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 1.5u 0 1.502u {vddd})
@@ -14,20 +15,20 @@ rrst rst_source rst_n 50
 * decided 350 ns into each period, each conversion after a P1 decision opposite to d1
 * that the logic must discard
 vdh dh_source 0 pwl(
-+ 0 {vdd} 2117.7n {vdd} 2119.7n 0 2951.0n 0 2953.0n {vdd} 3784.3n {vdd} 3786.3n 0 6284.3n 0
-+ 6286.3n {vdd} 7117.7n {vdd} 7119.7n 0 9617.7n 0 9619.7n {vdd} 10451.0n {vdd} 10453.0n 0
-+ 12117.7n 0 12119.7n {vdd} 12951.0n {vdd} 12953.0n 0 14617.7n 0 14619.7n {vdd}
-+ 15451.0n {vdd} 15453.0n 0 19617.7n 0 19619.7n {vdd} 20451.0n {vdd} 20453.0n 0 21284.3n 0
-+ 21286.3n {vdd} 22117.7n {vdd} 22119.7n 0 22951.0n 0 22953.0n {vdd} 25451.0n {vdd}
-+ 25453.0n 0 27117.7n 0 27119.7n {vdd} 27951.0n {vdd} 27953.0n 0 32117.7n 0 32119.7n {vdd})
++ 0 {vdd} 3784.4n {vdd} 3786.4n 0 4617.7n 0 4619.7n {vdd} 5451.0n {vdd} 5453.0n 0 7951.0n 0
++ 7953.0n {vdd} 8784.4n {vdd} 8786.4n 0 11284.4n 0 11286.4n {vdd} 12117.7n {vdd} 12119.7n 0
++ 13784.4n 0 13786.4n {vdd} 14617.7n {vdd} 14619.7n 0 16284.4n 0 16286.4n {vdd}
++ 17117.7n {vdd} 17119.7n 0 21284.4n 0 21286.4n {vdd} 22117.7n {vdd} 22119.7n 0 22951.0n 0
++ 22953.0n {vdd} 23784.4n {vdd} 23786.4n 0 24617.7n 0 24619.7n {vdd} 27117.7n {vdd}
++ 27119.7n 0 28784.4n 0 28786.4n {vdd} 29617.7n {vdd} 29619.7n 0 33784.4n 0 33786.4n {vdd})
 rdh dh_source dh 50
 vdl dl_source 0 pwl(
-+ 0 {vdd} 2117.7n {vdd} 2119.7n 0 2951.0n 0 2953.0n {vdd} 4617.7n {vdd} 4619.7n 0 5451.0n 0
-+ 5453.0n {vdd} 7117.7n {vdd} 7119.7n 0 7951.0n 0 7953.0n {vdd} 11284.3n {vdd} 11286.3n 0
-+ 12117.7n 0 12119.7n {vdd} 12951.0n {vdd} 12953.0n 0 14617.7n 0 14619.7n {vdd}
-+ 18784.3n {vdd} 18786.3n 0 19617.7n 0 19619.7n {vdd} 20451.0n {vdd} 20453.0n 0 21284.3n 0
-+ 21286.3n {vdd} 22117.7n {vdd} 22119.7n 0 22951.0n 0 22953.0n {vdd} 31284.3n {vdd}
-+ 31286.3n 0 32117.7n 0 32119.7n {vdd})
++ 0 {vdd} 3784.4n {vdd} 3786.4n 0 4617.7n 0 4619.7n {vdd} 6284.4n {vdd} 6286.4n 0 7117.7n 0
++ 7119.7n {vdd} 8784.4n {vdd} 8786.4n 0 9617.7n 0 9619.7n {vdd} 12951.0n {vdd} 12953.0n 0
++ 13784.4n 0 13786.4n {vdd} 14617.7n {vdd} 14619.7n 0 16284.4n 0 16286.4n {vdd}
++ 20451.0n {vdd} 20453.0n 0 21284.4n 0 21286.4n {vdd} 22117.7n {vdd} 22119.7n 0 22951.0n 0
++ 22953.0n {vdd} 23784.4n {vdd} 23786.4n 0 24617.7n 0 24619.7n {vdd} 32951.0n {vdd}
++ 32953.0n 0 33784.4n 0 33786.4n {vdd})
 rdl dl_source dl 50
 
 * logic
@@ -57,7 +58,7 @@ set num_threads=1
 shell ln -sf $ROOT/build/cosim/burcyc_ctrl_cosim.so ctrl_cosim.so
 save v(vddd) v(samp) v(conv) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4)
 + v(code3) v(code2) v(code1) v(code0)
-tran 1n 33.1u
+tran 1n 34.8u
 let half = v(vddd)[0] / 2
 let period = 1 / 1.2e6
 let high = v(valid) gt half
@@ -65,7 +66,7 @@ let high = v(valid) gt half
 * read each code while valid is high, away from its edges, or print -1 if it never rose
 let conversion = 1
 * P1 openings that follow each conversion
-foreach opening 11.7677e-6 21.7677e-6 31.7677e-6
+foreach opening 13.4343e-6 23.4343e-6 33.4343e-6
   let window = high * (time gt $opening + 20e-9) * (time lt $opening + period - 20e-9)
   let code = -1
   if mean(window) > 0

@@ -7,9 +7,10 @@
 .param period=833.333n
 * supply ramp time
 .param ramp=1u
-* reset release, at a falling clk edge once the bias has settled
-* The bias settles within 0.9 us of the ramp's end at tt.
-.param release={2.5*period+100n}
+* reset release, while clk is low and a quarter period ahead of the rise at 0.93 us
+* The synchroniser holds the logic idle over that rise and the next, so the first P1 opens at
+* 2.6 us, after the bias has settled (within 0.9 us of the ramp's end at tt).
+.param release={0.75*period+100n}
 * differential input
 .param vd=0.3137
 * run end, 10 ns before the clk edge that ends valid
@@ -24,7 +25,8 @@ vddd vddd 0 pwl(0 0 {ramp} {vddd})
 vunit unit 0 pulse(0 1 100n 2n 2n {period/2-2n} {period})
 bclk clk_source 0 v = v(vddd) * v(unit)
 rclk clk_source clk 50
-vrst rst_source 0 pwl(0 0 {release} 0 {release+2n} {vddd})
+vrelease release_unit 0 pwl(0 0 {release} 0 {release+2n} 1)
+brst rst_source 0 v = v(vddd) * v(release_unit)
 rrst rst_source rst_n 50
 
 * references and bias, up before the ramp ends

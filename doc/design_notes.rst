@@ -161,6 +161,17 @@ x switches never charged in reset
    In reset the x switches now close in both early phases and open in the gaps, where their bootstraps recharge.
    Shown by the settling bench's reset_x_mv (x against the outputs over the last idle period).
 
+Sequencer freed out of step at the reset release
+   rst_n cleared and released every flop of the logic directly.
+   When the release fell within the recovery or removal time of a clk rise, with a little skew between the reset and clock trees, the period counter could take that rise while samp stayed in reset.
+   P2 to P12 then ran on an input that was never sampled, and the code that followed was flagged valid.
+   rst_n still clears the logic at once, but it is now released through two flops on clk, so every other flop leaves reset just after a rise and the first P1 opens two or three rises after the release.
+   The converter and startup benches release reset about two periods earlier than before, which keeps their first P1, their inputs and their length.
+   In the startup bench the release therefore falls late in the supply ramp (0.73 us, with vddd at 72 %), and rst_n follows vddd there as clk does.
+   Shown by tests/test_ctrl.py, which releases the synthesised netlist twelve times 1 ns before and twelve times 1 ns after a clk rise, with each flop drawn at random to take or miss that rise.
+   Before the change 4 and 2 of those releases ran P2 to P12 without P1 and flagged code 512 for an input at code 712, and after it every release gives 712 after a whole conversion.
+   The converter at tt converts inputs 37 and 986 to 38 and 985, and the startup bench at tt gives 712 (0 LSB), as on the unchanged logic.
+
 Converter at the corners
 ------------------------
 

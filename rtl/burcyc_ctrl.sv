@@ -18,6 +18,21 @@ module burcyc_ctrl (
   logic signed [11:0] sum_next;
   logic signed [1:0]  digit;
 
+  // reset synchroniser
+  // rst_n clears the logic at once but is released through two flops on clk, so that a release
+  // inside the flops' recovery window cannot free period while samp and conv are still held
+  logic [1:0] rst_sync;
+  logic       rst_sync_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      rst_sync <= 2'b00;
+    else
+      rst_sync <= {rst_sync[0], 1'b1};
+  end
+
+  assign rst_sync_n = rst_sync[1];
+
   assign period_next = (period == 4'd12) ? 4'd1 : period + 4'd1;
 
   // redundant digit from the two latched decisions
@@ -36,8 +51,8 @@ module burcyc_ctrl (
   // sequencer
   // exchange swaps the OTA's pairs for P2; the drivers pass it in P2's amplify phase alone,
   // where the swap cancels the offset that the ten holds add
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       period   <= 4'd0;
       samp     <= 1'b0;
       conv     <= 1'b0;
@@ -51,16 +66,16 @@ module burcyc_ctrl (
   end
 
   // digit sum
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n)
       sum <= 12'sd0;
     else
       sum <= sum_next;
   end
 
   // code and valid, at the edge that takes d11
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       code  <= 10'd0;
       valid <= 1'b0;
     end else begin

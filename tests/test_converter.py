@@ -92,7 +92,14 @@ def test_four_idle_periods_before_the_first_opening():
 def test_reset_ends_between_clock_edges():
     since_rise = (converter.release() - converter.CLOCK_DELAY) % converter.PERIOD
     assert since_rise == pytest.approx(0.75 * converter.PERIOD)
-    assert converter.opening(0) - 2 * converter.PERIOD < converter.release() < converter.opening(0)
+
+
+def test_synchroniser_opens_the_first_conversion():
+    # two rises in reset, then the synchroniser's two, then the first P1
+    rises = [converter.CLOCK_DELAY + index * converter.PERIOD for index in range(converter.IDLE_PERIODS + 1)]
+    held = [rise for rise in rises if rise < converter.release()]
+    assert len(held) == 2
+    assert rises[len(held) + 2] == pytest.approx(converter.opening(0))
 
 
 def test_chosen_codes_keep_their_order():

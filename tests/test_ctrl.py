@@ -16,6 +16,8 @@ import logic_smoke  # noqa: E402
 VREF = 0.8
 DIGITS = 11
 PERIODS = 12
+# idle periods between a release clear of a clk edge and the first P1
+SYNC_PERIODS = 2
 SMOKE_INPUTS = [0.3137, -0.5021, 0.7123]
 
 TESTBENCH = """
@@ -70,6 +72,86 @@ module ctrl_tb;
 endmodule
 """
 
+# flop of the synthesised netlist
+FLOP = """
+`timescale 1ns/1ps
+
+package draw;
+  integer seed = 1;
+endpackage
+
+// A reset released within 1.5 ns of a clk rise (recovery or removal time, with some skew between
+// the reset and clock trees) leaves the flop in reset or clocked, drawn at random. Q follows 2 ns
+// after the edge, so that a reset released by another flop lies outside that window.
+module recovery_flop (input C, input R, input D, output logic Q);
+  realtime rise = -1e6;
+  realtime released = -1e6;
+  logic sampled;
+
+  always @(negedge R) Q <= 1'b0;
+
+  always @(posedge C) begin
+    rise = $realtime;
+    sampled = D;
+    if (R && ($realtime - released >= 1.5 || $dist_uniform(draw::seed, 0, 1)))
+      Q <= #2 D;
+  end
+
+  always @(posedge R) begin
+    released = $realtime;
+    if ($realtime - rise < 1.5 && $dist_uniform(draw::seed, 0, 1))
+      Q <= #2 sampled;
+  end
+endmodule
+"""
+
+RELEASE_BENCH = """
+module release_tb;
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic dh = 1'b0;
+  logic dl = 1'b1;
+  logic samp, conv, exchange, valid;
+  logic [9:0] code;
+
+  logic [1:0] decisions [0:11];
+  integer offset, trials, trial, since, n, log;
+  string decision_file, log_file;
+
+  burcyc_ctrl dut (.clk, .rst_n, .dh, .dl, .samp, .conv, .exchange, .code, .valid);
+
+  always #50 clk = ~clk;
+
+  initial begin
+    if (!$value$plusargs("decisions=%s", decision_file) ||
+        !$value$plusargs("offset=%d", offset) ||
+        !$value$plusargs("trials=%d", trials) ||
+        !$value$plusargs("seed=%d", draw::seed) ||
+        !$value$plusargs("log=%s", log_file))
+      $fatal(1, "plusargs missing");
+    $readmemb(decision_file, decisions);
+    log = $fopen(log_file, "w");
+
+    for (trial = 0; trial < trials; trial = trial + 1) begin
+      #1 rst_n = 1'b0;
+      repeat (2) @(posedge clk);
+      rst_n <= #(100 + offset) 1'b1;
+
+      // the digits follow the last sample, as the mdac's residue does
+      since = 12;
+      for (n = 0; n < 18; n = n + 1) begin
+        @(posedge clk);
+        #20 since = samp ? 0 : since + 1;
+        {dh, dl} = since < 12 ? decisions[since] : 2'b01;
+        $fdisplay(log, "%0d %0d %b %b %b %b %b", trial, n, samp, conv, exchange, valid, code);
+      end
+    end
+    $fclose(log);
+    $finish;
+  end
+endmodule
+"""
+
 ENCODING = {1: "11", 0: "01", -1: "00"}
 
 
@@ -110,6 +192,20 @@ def simulator(tmp_path_factory):
     subprocess.run(["iverilog", "-g2012", "-o", str(binary),
                     str(ROOT / "rtl" / "burcyc_ctrl.sv"), str(folder / "ctrl_tb.sv")],
                    check=True)
+    return binary
+
+
+@pytest.fixture(scope="module")
+def gate_level(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gates")
+    (folder / "flop.sv").write_text(FLOP)
+    (folder / "release_tb.sv").write_text(RELEASE_BENCH)
+    script = ("read_slang rtl/burcyc_ctrl.sv; synth -top burcyc_ctrl; dffunmap; "
+              f"chtype -map $_DFF_PN0_ recovery_flop; write_verilog -noattr {folder / 'netlist.v'}")
+    subprocess.run(["yosys", "-q", "-p", script], cwd=ROOT, check=True)
+    binary = folder / "release_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] +
+                   [str(folder / name) for name in ("flop.sv", "netlist.v", "release_tb.sv")], check=True)
     return binary
 
 
@@ -169,13 +265,13 @@ def test_random_inputs(simulator, tmp_path):
     generator = random.Random(1203)
     inputs = [generator.uniform(-0.9, 0.9) for _ in range(300)]
     inputs += [-0.8, -0.7999, -0.2001, 0.0001, 0.1999, 0.2001, 0.7999, 0.8]
-    decisions = []
+    decisions = [0] * SYNC_PERIODS
     for vin in inputs:
         decisions += conversion_decisions(ideal_digits(vin), generator.choice([-1, 0, 1]))
     decisions.append(0)
 
     records = simulate(simulator, tmp_path, decisions)
-    assert records["periods"] == expected_periods(decisions, [0])
+    assert records["periods"] == expected_periods(decisions, [SYNC_PERIODS])
 
     codes = [code for *_, valid, code in records["periods"] if valid]
     assert len(codes) == len(inputs)
@@ -186,7 +282,7 @@ def test_random_inputs(simulator, tmp_path):
 
 def test_digit_weights(simulator, tmp_path):
     cases = [(position, sign) for position in range(1, DIGITS + 1) for sign in (1, -1)]
-    decisions = []
+    decisions = [0] * SYNC_PERIODS
     for position, sign in cases:
         digits = [0] * DIGITS
         digits[position - 1] = sign
@@ -203,26 +299,54 @@ def test_digit_weights(simulator, tmp_path):
 def test_reset(simulator, tmp_path):
     generator = random.Random(77)
     inputs = [generator.uniform(-0.8, 0.8) for _ in range(4)]
-    decisions = []
+    decisions = [0] * SYNC_PERIODS
     for vin in inputs:
         decisions += conversion_decisions(ideal_digits(vin), 1)
     decisions.append(0)
 
     # reset in P6 of the second conversion, so that its digits are lost
-    reset_at = PERIODS + 5
+    reset_at = SYNC_PERIODS + PERIODS + 5
     records = simulate(simulator, tmp_path, decisions, reset_at=reset_at)
 
     assert records["reset"] == [["0", "0", "0", "0", "0000000000"]] * 2
     assert records["held"] == [["0", "0", "0", "0", "0000000000"]]
     periods = records["periods"]
-    assert periods[reset_at + 1] == (reset_at + 1, 0, 0, 0, 0, 0)
+    restart = reset_at + 2 + SYNC_PERIODS
+    idle = list(range(reset_at + 1, restart))
+    assert [periods[period] for period in idle] == [(period, 0, 0, 0, 0, 0) for period in idle]
 
-    assert periods == expected_periods(decisions, [0, reset_at + 2], idle=[reset_at + 1])
-    assert periods[reset_at + 2][1] == 1
+    assert periods == expected_periods(decisions, [SYNC_PERIODS, restart], idle=idle)
+    assert periods[restart][1] == 1
 
     codes = [code for *_, valid, code in periods if valid]
     assert codes[0] == redundant_code(ideal_digits(inputs[0]))
     assert len(codes) == 3
+
+
+@pytest.mark.parametrize("offset", [-1, 1])
+def test_release_near_clock_rise(gate_level, tmp_path, offset):
+    vin = 0.3137
+    decisions = conversion_decisions(ideal_digits(vin), -1)
+    (tmp_path / "decisions.mem").write_text("".join(ENCODING[decision] + "\n" for decision in decisions))
+    log = tmp_path / "release.log"
+    subprocess.run(["vvp", "-n", str(gate_level), f"+decisions={tmp_path / 'decisions.mem'}",
+                    f"+offset={offset}", "+trials=12", "+seed=5", f"+log={log}"], check=True, capture_output=True)
+
+    trials = {}
+    for line in log.read_text().splitlines():
+        trial, period, samp, conv, exchange, valid, code = line.split()
+        trials.setdefault(trial, []).append((int(period), int(samp), int(conv), int(exchange), int(valid),
+                                             int(code, 2)))
+    assert len(trials) == 12
+
+    # the edge next to the release is period 0, so the first P1 is period 2 or 3
+    openings = []
+    for periods in trials.values():
+        first = next(period for period, samp, *_ in periods if samp)
+        assert periods[:first + PERIODS + 1] == expected_periods([0] * first + decisions + [0], [first])
+        assert periods[first + PERIODS][-1] == ideal_code(vin)
+        openings.append(first)
+    assert set(openings) == {SYNC_PERIODS, SYNC_PERIODS + 1}
 
 
 def test_synthesis():
@@ -231,7 +355,7 @@ def test_synthesis():
         cwd=ROOT, capture_output=True, text=True, check=True)
     flops = sum(int(count) for count in re.findall(r"(\d+)\s+\$_DFFE?_PN0P?_", result.stdout))
     cells = int(re.search(r"(\d+) cells", result.stdout).group(1))
-    assert flops == 29
+    assert flops == 31
     assert 40 < cells < 150
 
 

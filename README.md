@@ -25,11 +25,12 @@ A conversion takes twelve periods of the 1.2 MHz clock: P1 samples the input and
 | vcm | input | 0.85 V | common mode of the input and of the OTA outputs |
 | ibias | input | 1 uA into the pin | bias reference, sunk by a diode-connected nfet |
 | clk | input | 1.2 MHz, 45 to 55 % duty | master clock |
-| rst_n | input | vddd | logic reset, active low |
+| rst_n | input | vddd | logic reset, active low, released through two flops on clk |
 | code[9:0] | output | vddd | offset binary, 0 at -0.8 V and 1023 at +0.8 V |
 | valid | output | vddd | high for one clock period when a new code is presented |
 
 The code of each conversion is presented at the rising clk that opens the next P1.
+rst_n clears the logic at once. The first P1 opens at the third clk rise after the release, or one rise earlier or later when the release falls within the flops' recovery or removal time of a rise.
 With samp and conv both low (reset) the OTA sits in unity feedback through the x switches, which open only in the non-overlap gaps so that their bootstraps recharge, and every input and DAC switch is open.
 
 The OTA samples its own offset in P1, but every hold adds it again through the sampling capacitor's top plate.
