@@ -1,4 +1,4 @@
-mdac switch path resistance through one conversion
+mdac switch path resistance through one conversion, on the drawn mdac_array
 
 * clock period, its half, the gap around each phase, a phase's width and the run's end
 .param tclk={1/1.2e6} thalf={tclk/2} tgap=5n twidth={thalf-2*tgap-4n} tend={12*tclk}
@@ -45,8 +45,8 @@ von on_source 0 pwl(0 0.85 {thalf-4n} 0.85 {thalf+4n} 0.45
 ron on_source on 50
 
 * x held near vcm, as the ota loop would
-rholda xa vcm {rhold}
-rholdb xb vcm {rhold}
+rholda xdut.xa vcm {rhold}
+rholdb xdut.xb vcm {rhold}
 
 * flags for sampling and transfer in the first period, then hold and amplify with the dac at +1, -1 and 0 in turn
 * every flag is low for 2*tgap between phases, as in the non-overlap gap
@@ -91,34 +91,45 @@ rdacz dacz_source dacz 50
 vdaczb daczb_source 0 pulse({vdd} 0 {7*thalf+tgap} 2n 2n {twidth} {3*tclk})
 rdaczb daczb_source daczb 50
 
-* switches under test with the capacitor array and the wire loads of the mdac
-xsw vinp vinn vrefp vrefn vcm op on xa xb ta tb bsa bsb bfa bfb
-+ ins insb xo xob topx topxb topcm topcmb cfo cfob cso csob dacp dacpb dacn dacnb dacz daczb vdda 0 mdac_sw
-xcaps xa ta bsa bfa xb tb bsb bfb 0 mdac_caps
-cwxa xa 0 10f
-cwxb xb 0 10f
-cwta ta 0 10f
-cwtb tb 0 10f
-cwbsa bsa 0 15f
-cwbsb bsb 0 15f
-cwbfa bfa 0 15f
-cwbfb bfb 0 15f
-cwop op 0 30f
-cwon on 0 30f
+* the exchange and the cmfb's switches open
+vopen open 0 0
+vopenb openb 0 {vdd}
+rstraight_in open straight_in 50
+rstraight_inb openb straight_inb 50
+rstraight_out open straight_out 50
+rstraight_outb openb straight_outb 50
+rcrossed_in open crossed_in 50
+rcrossed_inb openb crossed_inb 50
+rcrossed_out open crossed_out 50
+rcrossed_outb openb crossed_outb 50
+rp1 open p1 50
+rp1b openb p1b 50
+rp2 open p2 50
+rp2b openb p2b 50
+vvbn vbn 0 0.6
+
+* nodes that only open switches and capacitors reach, such as the ota's pins and vcmfb
+.option rshunt=1e12
+
+* switches under test in the drawn array, with its capacitors and wiring
+xdut vinp vinn vrefp vrefn vcm op on amp_inp amp_inn amp_op amp_on vcmfb
++ ins insb xo xob topx topxb topcm topcmb cfo cfob cso csob dacp dacpb dacn dacnb dacz daczb
++ straight_in straight_inb straight_out straight_outb crossed_in crossed_inb crossed_out crossed_outb
++ p1 p1b p2 p2b vbn vdda 0 mdac_array
+
+.include bootsw_wells.spice
 
 * test current into every plate late in each phase, returning through the one closed switch
-iplus_bsa 0 bsa pulse(0 {itest} 150n 5n 5n 95n {thalf})
-iminus_bsa 0 bsa pulse(0 {-itest} 250n 5n 5n 125n {thalf})
-iplus_bsb 0 bsb pulse(0 {itest} 150n 5n 5n 95n {thalf})
-iminus_bsb 0 bsb pulse(0 {-itest} 250n 5n 5n 125n {thalf})
-iplus_bfa 0 bfa pulse(0 {itest} 150n 5n 5n 95n {thalf})
-iminus_bfa 0 bfa pulse(0 {-itest} 250n 5n 5n 125n {thalf})
-iplus_bfb 0 bfb pulse(0 {itest} 150n 5n 5n 95n {thalf})
-iminus_bfb 0 bfb pulse(0 {-itest} 250n 5n 5n 125n {thalf})
-iplus_ta 0 ta pulse(0 {itest} 150n 5n 5n 95n {thalf})
-iminus_ta 0 ta pulse(0 {-itest} 250n 5n 5n 125n {thalf})
-iplus_tb 0 tb pulse(0 {itest} 150n 5n 5n 95n {thalf})
-iminus_tb 0 tb pulse(0 {-itest} 250n 5n 5n 125n {thalf})
+.subckt probe node
+iplus 0 node pulse(0 {itest} 150n 5n 5n 95n {thalf})
+iminus 0 node pulse(0 {-itest} 250n 5n 5n 125n {thalf})
+.ends
+xprobe_bsa xdut.bsa probe
+xprobe_bsb xdut.bsb probe
+xprobe_bfa xdut.bfa probe
+xprobe_bfb xdut.bfb probe
+xprobe_ta xdut.ta probe
+xprobe_tb xdut.tb probe
 
 .control
 set num_threads=1
@@ -126,7 +137,7 @@ let thalf = tclk/2
 let tstep = 1e-9
 let tstop = 12*tclk
 
-save op on vinp vinn vrefp vrefn vcm xa xb ta tb bsa bsb bfa bfb
+save op on vinp vinn vrefp vrefn vcm xdut.xa xdut.xb xdut.ta xdut.tb xdut.bsa xdut.bsb xdut.bfa xdut.bfb
 tran $&tstep $&tstop
 linearize
 
@@ -144,14 +155,14 @@ let k = 0
 while k < 24
   let plus = floor((k*thalf + 245e-9)/tstep)
   let minus = floor((k*thalf + 375e-9)/tstep)
-  let dbsa = v(bsa)[plus] - v(bsa)[minus]
-  let dbsb = v(bsb)[plus] - v(bsb)[minus]
-  let dbfa = v(bfa)[plus] - v(bfa)[minus]
-  let dbfb = v(bfb)[plus] - v(bfb)[minus]
-  let dta = v(ta)[plus] - v(ta)[minus]
-  let dtb = v(tb)[plus] - v(tb)[minus]
-  let dxa = v(xa)[plus] - v(xa)[minus]
-  let dxb = v(xb)[plus] - v(xb)[minus]
+  let dbsa = v(xdut.bsa)[plus] - v(xdut.bsa)[minus]
+  let dbsb = v(xdut.bsb)[plus] - v(xdut.bsb)[minus]
+  let dbfa = v(xdut.bfa)[plus] - v(xdut.bfa)[minus]
+  let dbfb = v(xdut.bfb)[plus] - v(xdut.bfb)[minus]
+  let dta = v(xdut.ta)[plus] - v(xdut.ta)[minus]
+  let dtb = v(xdut.tb)[plus] - v(xdut.tb)[minus]
+  let dxa = v(xdut.xa)[plus] - v(xdut.xa)[minus]
+  let dxb = v(xdut.xb)[plus] - v(xdut.xb)[minus]
   let dop = v(op)[plus] - v(op)[minus]
   let don = v(on)[plus] - v(on)[minus]
   let dvinp = v(vinp)[plus] - v(vinp)[minus]

@@ -12,12 +12,14 @@ set channel {
 set reach {}
 
 # substrate devices, all on ctlb
+# mid floats while the switch is on, so its tracks run beside vss and ctl; beside bot and
+# the well, which rise by the input as the switch closes, it was lifted 35 mV past vdda
 tap ptap 0.3 6.0 0.6 vss
 row nfet_01v8 3.2 {
     xmnb 1 0.15 0.5 {vss bot} {ctlb}
     xmng 1 0.15 2.2 {mid bot} {ctlb}
     xmw2 0.42 0.15 3.9 {well bot} {ctlb}
-} {vss 1.3 bot 1.8 mid 2.3 well 2.8} {ctlb 5.1}
+} {mid 1.3 vss 1.8 bot 2.3 well 2.8} {ctlb 5.1}
 
 # the isolated p-well, in a deep n-well whose ring is tied to vdda
 box values 0 5.6um 14.2um 17.0um
@@ -37,7 +39,7 @@ row nfet_01v8 12.0 {
     xmnsa 0.42 0.15 8.4 {pg bot} {ctl}
     xmw1 1 0.15 10.1 {well ref} {gate}
     xm0 3 0.15 11.8 {in out} {gate}
-} {in 7.6 mid 8.1 bot 8.6 ctl 9.1 pg 9.6 ref 10.1 well 10.6 gate 11.1 out 11.6} {ctl 15.9 vdda 16.4 gate 16.9}
+} {in 7.6 mid 8.1 ctl 8.6 bot 9.1 pg 9.6 ref 10.1 well 10.6 gate 11.1 out 11.6} {ctl 15.9 vdda 16.4 gate 16.9}
 
 # pmos on top, in their own n-well 4.5 um from the deep n-well
 # a well shared with the ring would put the deep n-well's junction to the substrate,
@@ -50,8 +52,8 @@ row pfet_01v8 22.0 {
     xmpi 0.42 0.15 5.0 {pg top} {gate}
 } {pg 20.1 vdda 20.6 top 21.1 gate 21.6} {gate 24.0 pg 25.0}
 
-# boost capacitor
-mim xcb 7.0 top bot 26.6 9.0
+# boost capacitor, grown upward so that the cell keeps its width along the array's bus
+mim xcb 7.0 top bot 26.6 1.2 28.0
 
 foreach net {vdda ctlb ctl ref in out} {
     pin $net 0.165

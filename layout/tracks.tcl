@@ -184,29 +184,33 @@ proc pin {net y} {
     label $net c metal3
 }
 
-# a mim capacitor with its box's lower left corner at x, y; its top plate (c0) joins the
-# channel on metal4 from the upper half, its bottom plate through a metal3 tab on the left
-proc mim {name size top bottom x y} {
+# a mim capacitor size wide and height tall (square unless given) with its box's lower left
+# corner at x, y; its top plate (c0) joins the channel on metal4 from the upper half, its
+# bottom plate through a metal3 tab on the left
+proc mim {name size top bottom x y {height ""}} {
     global channel reach
+    if {$height eq ""} {
+        set height $size
+    }
     set parameters [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set parameters w $size
-    dict set parameters l $size
+    dict set parameters l $height
     box position ${x}um ${y}um
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$parameters
     select cell $name
     set placed [box values]
     select clear
     set expected {}
-    foreach value [list $x $y [expr {$x + $size + 1.86}] [expr {$y + $size + 0.4}]] {
+    foreach value [list $x $y [expr {$x + $size + 1.86}] [expr {$y + $height + 0.4}]] {
         lappend expected [expr {round([magic::u2i $value])}]
     }
     if {$placed != $expected} {
         error "$name placed at $placed, expected $expected"
     }
 
-    set middle [expr {$y + 0.2 + $size / 2}]
-    set upper [on_grid [expr {$middle + $size / 4}]]
-    set lower [on_grid [expr {$middle - $size / 4}]]
+    set middle [expr {$y + 0.2 + $height / 2}]
+    set upper [on_grid [expr {$middle + $height / 4}]]
+    set lower [on_grid [expr {$middle - $height / 4}]]
     set cx [dict get $channel $top]
     via $cx $upper 3 4
     rect metal4 $cx [expr {$upper - 0.2}] [expr {$x + 0.2 + $size / 2}] [expr {$upper + 0.2}]
