@@ -2,9 +2,10 @@
 .subckt bootsw in out ref ctl ctlb vdda vss
 
 * boost capacitor, charged to vdda while off
-* 0.4 pF, since the drawn gate and top wiring (about 19 fF) and the pmos well's junction on
-* top (6 to 10 fF) held a 0.1 pF capacitor's boost to 0.78 vdda, and the input switch reached
-* 660 ohm at ss_hot; drawn 7 um wide and 28 um tall to keep the cell's width in the array
+* 0.4 pF, because the drawn gate and top wiring (about 19 fF) and the pmos well's junction
+* on top (6 to 10 fF) share its charge. At 0.1 pF the gate rose only 1.21 V above a 1.35 V
+* input at ss_hot and the input switch reached 596 ohm. Drawn 7 um wide and 28 um tall, so
+* that the cell keeps its width in the array.
 xcb top bot sky130_fd_pr__cap_mim_m3_1 w=7 l=28
 xmnb bot ctlb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpb vdda gate top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ well on top, since top rises above vdda

@@ -281,6 +281,17 @@ Boost lowered by the wiring
    Gate and top now run side by side next to the devices, which cuts that load to 19 fF and lifts the gates to 2.18 V. A boost capacitor of 0.2 to 0.3 pF would restore the full boost.
    Shown by a hand run of diff_loop's transfer configuration at tt.
 
+Boost capacitor for the drawn load
+   On the extraction of mdac_array, with the wells' junctions added (see Switch benches on the drawn array), the 0.1 pF boost capacitor lifted an input switch's gate only 1.21 V above a 1.35 V input at ss_hot, and the input switches reached 596 ohm there against the 500 ohm of bootsw_ron.
+   The gate and top wiring (about 19 fF) and the pmos well's junction on top (6 to 10 fF) share the capacitor's charge, so the boost falls as the input rises.
+   The capacitor is now 0.4 pF, drawn 7 um wide and 28 um tall, so the cell keeps its width and pin places along the bus and grows 4.4 um upward. mdac_array grows from 108,151 to 111,042 um2, while the mdac assembly keeps its 156,664 um2.
+   A 0.2 pF capacitor gave about 470 ohm at ss_hot, too close to the limit.
+   The larger boost then lifted mid, which floats while the switch is on, to 1.735 V at ss_hot (35 mV past vdda across the substrate device below it).
+   Its tracks ran beside bot and the well, which rise by the input as the switch closes, with 4.5 and 3.0 fF. They now run beside vss and ctl, which leaves 1.5 and 1.3 fF, and mid no longer appears among the worst pairs.
+   With 0.4 pF the gate stands 1.52 V above a 1.35 V input at ss_hot. bootsw_ron now reads 221 to 409 ohm over the five corners (ss_hot worst) and mdac_sw_paths 422 to 1,044 ohm, where the plain vrefn switch sets the figure as before.
+   The residue still settles, to 0.044 mV at tt and 0.159 mV at ss_hot (row residue_settling, 0.6 mV).
+   Shown by the bootsw and mdac_sw benches at the five corners, the settling bench at tt and ss_hot, the bootsw deck at ss_hot with the boost capacitors set back to 7 x 7 um in its netlist (hand run), hand runs at ss_hot with 10 x 10 um, and DRC, LVS and extraction of the six core cells.
+
 Benches
 -------
 
@@ -361,6 +372,22 @@ Reset offset read from the measure's own line
    ngspice prints each measure as its name, its value and its window on one line, so the bench read that line as the figure, failed to parse it and gave no code at any corner (clean-clone CI run of 36415ab).
    The measure is now reset_mean and only the echoed line carries reset_offset, and a test builds the log of a generated deck, measure lines included, and parses it.
    A hand run of the deck had shown the measure's value but did not run the bench's parser.
+
+Switch benches on the drawn array
+   bootsw_ron came from the bootsw schematic alone and mdac_sw_paths from the mdac_sw schematic with lumped wire loads, so neither saw the drawn gate wiring or the wells.
+   Both benches now hold the extraction of mdac_array and reach its plates and x as inner nets.
+   Magic does not extract the junctions of the isolated p-well to its deep n-well or of the pmos n-well on top to the substrate, so a shared include adds them to all 26 switches of the array as linear capacitors.
+   They take the kit's zero-bias figures of the corner and the drawn areas (113.39 um2 and 42.96 um of edge for the p-well, 11.4 um2 and 15.4 um for the n-well), about 1.5 times their value at the working bias.
+   The kit's pw2dn diode stopped the transient at its first step, because its series resistance scales down with the area to about 1e-11 ohm.
+   In the array the input switches of Cs and Cf share an input pin, and the top-plate switch shares x with the x switch.
+   With one sign of test current on each plate, the 500 ohm sources moved the input to 1.45 V and x to 0.68 V, out of their ranges, which put 1.72 V from a top-plate switch's gate to its plate at ss_hot.
+   The two currents on a shared node now take opposite signs.
+   x's switches close 8 ns ahead of the input switches, as the early phase leads them in the converter.
+   The stress figure covers every device of the array and reads -6.5 to -9.4 mV over the five corners, where the schematic gave -1.9 to -2.8 mV.
+   A bottom plate's 0.2 V step pulls the gate of an open switch on that plate 6.5 to 7.5 mV below vss, through the pass device's overlap and its drain junction to the well, and the well and mid follow by a few mV.
+   At ss_cold the step also pulls the top plate while its switch is already closed, which leaves 1.709 V from that switch's gate to the plate for a moment.
+   Neither is fixed, and bootsw_stress stays open.
+   Shown by the bootsw and mdac_sw benches at the five corners, and by hand runs at ss_hot that saved the switch's inner nets.
 
 Cost of a clock period
    The whole converter on the extracted core took 24.1 core-seconds a simulated period at tt, against an aim of 10.
