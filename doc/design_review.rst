@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and reviewed again later from the specification and the plan alone.
+The plan was reviewed before any design work, twice more later from the specification and the plan alone, and once more after the core was drawn.
 Each finding below has the case that fails, its severity, the fix or the reason for none, and the test or run that covers it.
 The reviews worked by reading and by hand calculation. The runs named in the last column are this project's own.
 
@@ -160,3 +160,64 @@ The revised plan was reviewed again before the corners and drawn-core work, from
      - serious
      - Both benches break the loop at the pins between the ota and mdac_array with every real switch of the phase in place, hold the phase open in a transient that carries both of Middlebrook's injections as tones, and share one fixture. A short script reads the margin.
      - rows phase_margin and cmfb_phase_margin; tests/test_loop_margin.py
+
+Fourth review
+-------------
+
+The drawn core and the plans for the model, the logic and the run time were reviewed after the core had been drawn and extracted, from the extractions, the clean-clone CI runs and the plan, by reading and hand calculation.
+Findings 14 and 15 concern the model, which is not written yet, so their fixes are listed here and built with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - A whole CI run cannot hold 180 core-minutes. dc_inputs alone needs 600 periods of the extracted core at about 23 core-seconds each, and the model's benches add more.
+     - serious
+     - A profile of the period (95 % of the Newton iterations fall in the 90 ns around each clk edge), klu in every deck of signoff/burcyc.toml, bypass in the converter and startup decks and a 1 us startup ramp. Gear, iteration and truncation options, a longer maximum step and the straight exchange switches kept closed were tried and left the cost within 2 % or raised it, so a period still costs 20.9 core-seconds against the aim of 10 (see the design notes, Cost of a clock period).
+     - the README's CPU section, with the per-period profile and the per-bench table that .ci/run prints; ci_cpu_budget in signoff/pending
+   * - 14
+     - The residue transfer would be read only in P2's amplify, where the OTA's pairs are crossed and its offset enters with the opposite sign.
+     - moderate
+     - One fixture transient over a whole conversion with forced digits. P2's transfer serves the first cycle and the straight cycles serve the rest.
+     - to be built with the model (model and model_agreement in signoff/pending)
+   * - 15
+     - The noise estimate has no operating point and no stated bandwidth, so an in-band reading would be 15 to 20 times too low.
+     - moderate
+     - .noise of the OTA in each configuration with its loads and x held through 1 Tohm at a level found by search, integrated to ten times the crossover, with kT/C added for each sampling event at its weight, printed as an estimate.
+     - to be built with the model (model and sndr in signoff/pending)
+   * - 16
+     - A least-squares line over full scale moves by about 316 LSB per unit of ratio error, so the drawn ratio explained only 0.5 to 0.63 LSB of a gain error of 0.8 to 2.1 LSB, and no row held the gain error.
+     - moderate
+     - The budgets are restated, and an own row holds the converter's gain error within 1 LSB at each corner. Leakage on x, finite gain at the swing ends, level-dependent charge injection and settling are to be measured apart at ff_hot and ss_hot and mended.
+     - row gain_error (converter.gain_error_lsb at every corner), open in signoff/pending
+   * - 17
+     - A reset released near a clk edge can free the period counter while samp and conv stay in reset, so P2 to P12 convert an unsampled input and the code is flagged valid.
+     - moderate
+     - rst_n is asserted asynchronously and released through a two-flop synchroniser on clk. The converter and startup benches release it two periods earlier, so their first P1 stays where it was.
+     - tests/test_ctrl.py releases rst_n 1 ns before and 1 ns after a clk rise on a gate-level model with a recovery window and checks the first valid code; the flow's recovery and removal slack come with the flow (flow rows in signoff/pending)
+   * - 18
+     - The extracted Cs/Cf departed 0.16 to 0.20 % from 1, as much as the kit's random mismatch, and both ratio rows passed it at their 0.25 %.
+     - serious
+     - vss risers on metal4 beside each bottom plate's riser where a top plate's riser runs close, and Cs bottom-plate stubs beside the top-plate tracks, so that each capacitor sees the same wiring on each plate. Both ratio rows are tightened to 0.05 %.
+     - rows mdac_cap_ratio and mdac_array_cap_ratio; row dc_inputs_mismatch on the extraction; ``make mismatch-runs`` (doc/mismatch.rst)
+   * - 19
+     - On the drawn array the boosted gates reached 2.11 to 2.18 V instead of about 2.43 V, because the gate and top wiring loaded the 0.1 pF boost capacitor, the wells' junctions were not extracted, and bootsw_ron was measured on the schematic alone.
+     - moderate
+     - The boost capacitor is 0.4 pF, in the schematic and the layout script together. The bootsw and mdac_sw benches drive the switches inside the drawn mdac_array, with the wells' junctions added as linear capacitors from the drawn areas (at 0.1 pF the input switch read 596 ohm at ss_hot on this bench).
+     - rows bootsw_ron, mdac_sw_paths and bootsw_stress on the extraction of mdac_array at every corner; the junctions in the other benches stay listed in signoff/pending (bootsw_well_junctions)
+   * - 20
+     - The clock generator carried MIMs on its NAND stack nodes only because trapezoidal steps of 50 ps rang them below vss.
+     - note
+     - Both removed, and the clkgen bench integrates with gear at 25 ps steps, where its stress figure agrees with steps of 10 and 2 ps. Gear was not adopted in the converter, where it raised the cost of a period by a third. The remaining MIMs of the clock generator set its delays and edge rates.
+     - rows clock_gap_lead, clock_lead and clkgen_stress; converter_stress
+   * - 21
+     - On the extraction the fixed-seed samples converted with offsets of -1.96 to +1.36 LSB, about the OTA's own offset uncancelled.
+     - serious
+     - The x switches drew their bootstrap from the outputs and pulled them 0.12 V down as they opened, so x was sampled while slewing. They now take it from vcm. The converter bench prints its own OTA's offset, read in reset, beside its offset.
+     - row dc_inputs_mismatch; ``make mismatch-runs`` records each sample's offset beside its OTA's offset (doc/mismatch.rst)
