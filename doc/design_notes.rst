@@ -222,6 +222,53 @@ Device stress over the whole conversion
    In the converter at tt the margin went from -0.36 V to -0.30 V with no comparator pair left above vdda, but the comparator bench's delay at ss_cold grew to 11.04 ns against its limit of 10 ns, so the change was not kept (attempt on converter_stress).
    Shown by the two-input converter runs and the comparator bench at ss_cold.
 
+Gain error
+----------
+
+Sources of the gain error at the hot corners
+   The converter's gain error was -2.27 LSB at ff_hot and -1.75 LSB at ss_hot over the bench's ten inputs in the clean-clone run of 306abf6, against 1 LSB, while the drawn capacitor ratio accounts for under 0.1 LSB.
+   The sources were measured on the netlists of e123dc7, before the boost capacitor grew to 0.4 pF.
+   Each source was measured apart in the MDAC fixture, run past P3's amplify to P4's hold with the digits forced, at eight input levels from -0.74 to +0.74 V.
+   A least-squares fit gives the transfer's gain against the input and, for each cycle, its gain and dac step against the previous hold.
+   A model of the algorithm turns the fits into the change of the ten inputs' least-squares line, the figure that the converter bench prints.
+   The ota's share comes from x (xa - xb) against its value at the end of P1: each cycle takes x at the end of the amplify plus (1 + p) times x at the end of the previous hold, with p = 0.33 for x's own capacitance against Cf.
+
+   ==========================================  ======  ======  ============================================================
+   source                                      ff_hot  ss_hot  measured by
+   ==========================================  ======  ======  ============================================================
+   droop of Cf's charge (leakage into x)       -0.02   -0.01   P3's hold held 7.7 us, its change scaled to one period
+   finite ota gain (settled x)                 -0.29   -0.03   x at the end of phases four times as long (4T clock)
+   settling at the phase edges                 -0.13   -0.02   x at the edges less its settled value
+   level-dependent charge injection            -0.03   -0.15   straight cycles less the references, with the ratio's +-0.07
+   exchange of the ota's pairs                 -1.05   -0.63   the same runs with exchange held low
+   outputs' coupling into x in the transfer    -1.29   -1.01   the transfer's gain less the ota's share
+   references, vcm and input resistances       +0.49   +0.43   the same runs with 1 milliohm for the 50 and 500 ohm sources
+   sum of the fixture's fits                   -2.31   -1.44
+   ==========================================  ======  ======  ============================================================
+
+   Two-input converter runs (``python3 benches/converter.py --codes 37,986`` through ``signoff sim`` at each corner) converted 39 and 985 at ff_hot and 38 and 985 at ss_hot. A version of the bench that also reads each code below one LSB, from the last residue and the last two digits, gave gain errors of -2.97 and -1.92 LSB for them, where the fits give -2.69 and -1.64 LSB for those two inputs.
+   A clock four times as slow, with P3's hold held 7.7 us, moves the fixture's sum by -0.05 and -0.04 LSB only, because the droop of the long hold offsets what the ota gains in settling.
+
+   Two couplings of the drawn array outweigh the rest.
+   In P1 the outputs sit on x, so any capacitance from an output into its own side's x holds no sample, but in the transfer it feeds back, and the transfer's gain falls to 1 - C/(Cs + Cf).
+   The extraction holds 0.9 fF of it in the array (op to xa 0.82 fF, mostly in the reset switch and its riser, and op to ta 0.13 fF) and 0.37 fF (a side) and 0.08 fF (b side) at the ota's pins, which gives -1263 ppm at ff_hot and -984 ppm at ss_hot with the corners' MIM.
+   The Cs stubs balance this coupling in the amplify but not in the transfer, and the ratio benches do not see the part at the ota's pins, since they keep the exchange switches open.
+   The exchange hands each input pin, with its charge, to the other side at both ends of P2's amplify.
+   amp_inn couples to amp_op by 0.57 fF, against 0.12 to 0.13 fF for the other three input to output pairs, and the array's facing stubs run the two side by side over about 6 um.
+   The charge that a pin carries then follows the residue, and the hold after the crossed amplify moves by -0.134 % (ff_hot) and -0.087 % (ss_hot) of it.
+   With both couplings neutralized in a copy of the extraction (0.90 fF from each x to the other side's output, 1.13 and 0.93 fF added to Cf in place of the Cs stubs, 0.37 fF from amp_inn to amp_on and 0.08 fF from amp_inp to amp_op), the fixture's sum is -0.34 LSB at ff_hot and +0.07 LSB at ss_hot.
+   The two-input converter deck, rerun by hand with the same capacitors, converts 38 and 986 at ff_hot and 37 and 986 at ss_hot, with gain errors below one LSB of -0.80 and -0.21 LSB against -2.97 and -1.92.
+
+   Leakage into x is small, but at ff_hot the array draws 27 nA of differential leakage from the ota's outputs at 0.74 V (2 nA at ss_hot), mostly through xmns of the bootstrapped switches boosted from the outputs.
+   With gm near 79 uS that holds 0.34 mV on x, an in-place gain of 67 dB, where ota_ac gives 99 to 102 dB with no load, and it sets the finite-gain row.
+   The references' 50 ohm carry the ladder's 3.3 to 4.0 uA, which shortens the dac step by 0.04 to 0.05 % and hides about half an LSB of the rest.
+
+   No change in cells/ mends the two couplings, since both lie in the drawn mdac_array.
+   The assembly's joining wires, which no row simulates, run amp_inn beside amp_op for about 5 um more.
+   The mend is in the layout: neutralize or shield the output to x couplings, take the Cs stubs out with them, and keep amp_inn and amp_op apart at the ota's pins.
+   The leakage from the outputs lies in the bootstrapped switch's own devices, so its mend belongs to that cell.
+   Shown by hand runs of the MDAC fixture with forced digits at ff_hot and ss_hot (at the nominal clock, with a 4T clock and a long P3 hold, with exchange held low, with ideal sources and with the neutralizing capacitors), by the current into the array's ota pins and by two-input converter runs at ff_hot and ss_hot.
+
 Sizing
 ------
 
@@ -419,17 +466,17 @@ Cost of a clock period
    In the quiet part of each phase the step already sits at its 10 ns maximum, and 76 % of the time goes into loading the devices.
    Each candidate was tried alone on the same netlists, converting codes 37 and 986 (29 periods), and none other than bypass changed the cost by more than the run-to-run spread of about 2 %.
 
-   =========================================  ==========  =========  ========  ===================================
-   trial                                      tt (s)      ff_hot (s) codes     effect
-   =========================================  ==========  =========  ========  ===================================
-   reference (trapezoidal, klu)               702         703        38, 985   (ff_hot 39, 985)
-   gear integration                           942                    38, 985   37 % more accepted points
-   itl4 = 30                                  709                    38, 985   same points and iterations
-   newtrunc                                   726                    38, 985   same points and iterations
-   maximum step 50 ns                         708                    38, 985   2.5 % fewer iterations
-   straight exchange switches kept closed     695                    38, 985   4 % fewer iterations
-   bypass = 1                                 608         613        38, 986   residue +0.07 mV (ff_hot +0.10 mV)
-   =========================================  ==========  =========  ========  ===================================
+   =========================================  ==========  ==========  ========  ===================================
+   trial                                      tt (s)      ff_hot (s)  codes     effect
+   =========================================  ==========  ==========  ========  ===================================
+   reference (trapezoidal, klu)               702         703         38, 985   (ff_hot 39, 985)
+   gear integration                           942                     38, 985   37 % more accepted points
+   itl4 = 30                                  709                     38, 985   same points and iterations
+   newtrunc                                   726                     38, 985   same points and iterations
+   maximum step 50 ns                         708                     38, 985   2.5 % fewer iterations
+   straight exchange switches kept closed     695                     38, 985   4 % fewer iterations
+   bypass = 1                                 608         613         38, 986   residue +0.07 mV (ff_hot +0.10 mV)
+   =========================================  ==========  ==========  ========  ===================================
 
    The straight switches switch at the same phase edges as the others, so keeping them closed removes no burst and was not adopted. Gear and a longer maximum step were not adopted either.
    Bypass skips a device whose terminals moved less than the tolerance. It moved the first hold's residue by 0.07 mV at tt and 0.10 mV at ff_hot, which doubles in each later cycle as any input-referred error does, and it is used in the converter and startup benches.

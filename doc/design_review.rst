@@ -194,7 +194,7 @@ Findings 14 and 15 concern the model, which is not written yet, so their fixes a
    * - 16
      - A least-squares line over full scale moves by about 316 LSB per unit of ratio error, so the drawn ratio explained only 0.5 to 0.63 LSB of a gain error of 0.8 to 2.1 LSB, and no row held the gain error.
      - moderate
-     - The budgets are restated, and an own row holds the converter's gain error within 1 LSB at each corner. Leakage on x, finite gain at the swing ends, level-dependent charge injection and settling are to be measured apart at ff_hot and ss_hot and mended.
+     - The budgets are restated, and an own row holds the converter's gain error within 1 LSB at each corner. Each source was measured apart at ff_hot and ss_hot: two couplings of the drawn array (the outputs into x in the transfer, amp_inn into amp_op through the exchange) carry most of it, and their layout mend is still to be drawn (see the design notes, Sources of the gain error at the hot corners).
      - row gain_error (converter.gain_error_lsb at every corner), open in signoff/pending
    * - 17
      - A reset released near a clk edge can free the period counter while samp and conv stay in reset, so P2 to P12 convert an unsampled input and the code is flagged valid.
