@@ -20,23 +20,27 @@ PERIODS = 12
 SYNC_PERIODS = 2
 SMOKE_INPUTS = [0.3137, -0.5021, 0.7123]
 
-TESTBENCH = """
-module ctrl_tb;
-  logic clk = 1'b0;
+# the logic's pins and clock, shared by the testbenches
+SIGNALS = """  logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic dh = 1'b0;
   logic dl = 1'b1;
   logic samp, conv, exchange, valid;
   logic [9:0] code;
+"""
+DUT = """  burcyc_ctrl dut (.clk, .rst_n, .dh, .dl, .samp, .conv, .exchange, .code, .valid);
 
+  always #50 clk = ~clk;
+"""
+
+TESTBENCH = """
+module ctrl_tb;
+""" + SIGNALS + """
   logic [1:0] decisions [0:65535];
   integer periods, reset_at, log, n;
   string decision_file, log_file;
 
-  burcyc_ctrl dut (.clk, .rst_n, .dh, .dl, .samp, .conv, .exchange, .code, .valid);
-
-  always #50 clk = ~clk;
-
+""" + DUT + """
   initial begin
     if (!$value$plusargs("decisions=%s", decision_file) ||
         !$value$plusargs("periods=%d", periods) ||
@@ -107,21 +111,12 @@ endmodule
 
 RELEASE_BENCH = """
 module release_tb;
-  logic clk = 1'b0;
-  logic rst_n = 1'b1;
-  logic dh = 1'b0;
-  logic dl = 1'b1;
-  logic samp, conv, exchange, valid;
-  logic [9:0] code;
-
+""" + SIGNALS + """
   logic [1:0] decisions [0:11];
   integer offset, trials, trial, since, n, log;
   string decision_file, log_file;
 
-  burcyc_ctrl dut (.clk, .rst_n, .dh, .dl, .samp, .conv, .exchange, .code, .valid);
-
-  always #50 clk = ~clk;
-
+""" + DUT + """
   initial begin
     if (!$value$plusargs("decisions=%s", decision_file) ||
         !$value$plusargs("offset=%d", offset) ||
