@@ -48,18 +48,6 @@ rdacn open dacn 50
 rdacnb openb dacnb 50
 rdacz open dacz 50
 rdaczb openb daczb 50
-rstraight_in open straight_in 50
-rstraight_inb openb straight_inb 50
-rstraight_out open straight_out 50
-rstraight_outb openb straight_outb 50
-rcrossed_in open crossed_in 50
-rcrossed_inb openb crossed_inb 50
-rcrossed_out open crossed_out 50
-rcrossed_outb openb crossed_outb 50
-rp1 open p1 50
-rp1b openb p1b 50
-rp2 open p2 50
-rp2b openb p2b 50
 
 * inputs step while the switches are off, vinp from 0.35 up to 1.35 V and vinn down
 vinp inp_source 0 pwl(0 0.35
@@ -95,12 +83,7 @@ ron on_source on 500
 
 * switches under test: the four input switches onto the bottom plates and, boosted
 * from vcm, the top-plate switches onto x
-xdut vinp vinn vrefp vrefn vcm op on amp_inp amp_inn amp_op amp_on vcmfb
-+ ins insb xo xob topx topxb topcm topcmb cfo cfob cso csob dacp dacpb dacn dacnb dacz daczb
-+ straight_in straight_inb straight_out straight_outb crossed_in crossed_inb crossed_out crossed_outb
-+ p1 p1b p2 p2b vbn vdda 0 mdac_array
-
-.include bootsw_wells.spice
+.include array_held.spice
 
 * the plates start at their inputs, because while the switches are off only leakage sets their level
 .ic v(xdut.bsa)=0.35 v(xdut.bfa)=0.35 v(xdut.bsb)=1.35 v(xdut.bfb)=1.35

@@ -91,33 +91,16 @@ rdacz dacz_source dacz 50
 vdaczb daczb_source 0 pulse({vdd} 0 {7*thalf+tgap} 2n 2n {twidth} {3*tclk})
 rdaczb daczb_source daczb 50
 
-* the exchange and the cmfb's switches open
+* level that holds a switch open
 vopen open 0 0
 vopenb openb 0 {vdd}
-rstraight_in open straight_in 50
-rstraight_inb openb straight_inb 50
-rstraight_out open straight_out 50
-rstraight_outb openb straight_outb 50
-rcrossed_in open crossed_in 50
-rcrossed_inb openb crossed_inb 50
-rcrossed_out open crossed_out 50
-rcrossed_outb openb crossed_outb 50
-rp1 open p1 50
-rp1b openb p1b 50
-rp2 open p2 50
-rp2b openb p2b 50
 vvbn vbn 0 0.6
 
 * nodes that only open switches and capacitors reach, such as the ota's pins and vcmfb
 .option rshunt=1e12
 
 * switches under test in the drawn array, with its capacitors and wiring
-xdut vinp vinn vrefp vrefn vcm op on amp_inp amp_inn amp_op amp_on vcmfb
-+ ins insb xo xob topx topxb topcm topcmb cfo cfob cso csob dacp dacpb dacn dacnb dacz daczb
-+ straight_in straight_inb straight_out straight_outb crossed_in crossed_inb crossed_out crossed_outb
-+ p1 p1b p2 p2b vbn vdda 0 mdac_array
-
-.include bootsw_wells.spice
+.include array_held.spice
 
 * test current into every plate late in each phase, returning through the one closed switch
 .subckt probe node

@@ -111,7 +111,7 @@ Clock generator edges below vss
 Stack capacitors that quieted the simulator
    Each NAND of the early phases carried about 20 fF of MIM on its stack node, because the clkgen bench's trapezoidal steps of 50 ps rang that node below vss when early1 rose. Such a capacitor costs area in silicon for an integration artifact.
    Both are removed, and the clkgen bench integrates with gear at 25 ps steps. At ff_cold the stress figure reads -5.1 mV at 10 ps and at 2 ps with either method and -5.0 mV at 25 ps with gear, where gear at 50 ps still read -6.2 mV at the stack. The bench takes about 48 core-seconds a corner instead of 20.
-   Over the five corners the margin is -3.7 to -5.0 mV (feedthrough at xnor1_pb, xearly_out2_n and xnand2_pb), as before the change, and gap plus lead and the lead stay within 0.2 ns of their earlier figures.
+   Over the five corners the margin is -3.7 to -5.0 mV (feedthrough at xnor1_pb, xearly_out2_n and xnand2_pb), as before the change, and the rows on gap plus lead and on the early lead stay within 0.2 ns of their earlier figures.
    Shown by the clkgen bench at the five corners and hand runs at ff_cold with steps of 50, 25, 20, 10 and 2 ps.
 
 Delay stages in the drivers
