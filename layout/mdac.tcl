@@ -48,13 +48,7 @@ foreach {net y} {vbp -2.2 vrn -2.9 vcb 54.2 vrp 54.9} {
 
 # vss on a substrate tap under its joining wire
 set tap_x [expr {$array_right + 2.0}]
-at $tap_x -0.8 0.6 0.085
-sky130::subconn_draw
-at $tap_x -0.8 0.6 0.085
-sky130::mcon_draw
-via $tap_x -0.8 1 2
-at [expr {$tap_x - 0.3}] -0.8 0.2 0.1
-label vss c metal1
+vss_tap $tap_x -0.8 0.6 [expr {$tap_x - 0.3}]
 
 finish mdac
 quit -noprompt

@@ -406,13 +406,7 @@ puts $file [list set array_ports $ports]
 close $file
 
 # vss on a substrate tap under its track
-at 2.0 -0.8 1.0 0.085
-sky130::subconn_draw
-at 2.0 -0.8 1.0 0.085
-sky130::mcon_draw
-via 2.0 -0.8 1 2
-at 1.5 -0.8 0.2 0.1
-label vss c metal1
+vss_tap 2.0 -0.8 1.0 1.5
 
 finish mdac_array
 quit -noprompt

@@ -82,13 +82,7 @@ bus $pins_bottom $tracks_bottom {xcore 0.165 xbnp -10.565 xbnn -10.565}
 bus $pins_top $tracks_top {xcore 50.535 xbpp 58.765 xbpn 58.765}
 
 # vss on a substrate tap under its track
-at 2.0 -0.8 1.0 0.085
-sky130::subconn_draw
-at 2.0 -0.8 1.0 0.085
-sky130::mcon_draw
-via 2.0 -0.8 1 2
-at 1.5 -0.8 0.2 0.1
-label vss c metal1
+vss_tap 2.0 -0.8 1.0 1.5
 
 finish ota
 quit -noprompt

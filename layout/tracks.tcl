@@ -165,6 +165,17 @@ proc tap {kind x0 x1 y net} {
     dict lappend reach $net $y
 }
 
+# vss on a substrate tap half_width either side of x, joined up to metal2 and labelled at label_x
+proc vss_tap {x y half_width label_x} {
+    at $x $y $half_width 0.085
+    sky130::subconn_draw
+    at $x $y $half_width 0.085
+    sky130::mcon_draw
+    via $x $y 1 2
+    at $label_x $y 0.2 0.1
+    label vss c metal1
+}
+
 # channel tracks on metal3, from their lowest to their highest reach
 proc channel_tracks {} {
     global channel reach channel_width
