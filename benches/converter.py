@@ -233,9 +233,7 @@ rinn vinn_source vinn 500
 {TOP}
 {LOGIC}
 
-* code pins
-cvalid valid 0 10f
-{chr(10).join(f"c{bit} {bit} 0 10f" for bit in BITS)}
+.include {ROOT / "benches/code_pins.spice"}
 
 * bypass skips a device whose terminals moved less than the tolerance, which saves 13 %
 * of the run and moves the residue by 0.07 mV at the first hold (tt)

@@ -50,17 +50,7 @@ rinn vinn_source vinn 500
 
 xdut vinp vinn vrefp vrefn vcm ibias clk samp conv exchange dh dl vdda 0 burcyc
 xctrl clk rst_n dh dl samp conv exchange valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vddd 0 ctrl_cosim
-cvalid valid 0 10f
-ccode9 code9 0 10f
-ccode8 code8 0 10f
-ccode7 code7 0 10f
-ccode6 code6 0 10f
-ccode5 code5 0 10f
-ccode4 code4 0 10f
-ccode3 code3 0 10f
-ccode2 code2 0 10f
-ccode1 code1 0 10f
-ccode0 code0 0 10f
+.include code_pins.spice
 
 * bypass, as in the converter bench
 .options bypass=1
