@@ -164,6 +164,7 @@ The table takes each single-threaded run's time from its log's creation to its l
 Every bench that simulates whole periods of the core costs about the same per period, so one simulated period of the extracted converter is the unit of CI's cost.
 It was 24.1 core-seconds at tt (702 core-seconds for the 29.1 periods of a two-input converter run on the netlists of commit 8efbe9b) and is 20.9 with bypass (608 core-seconds).
 The architecture aims at 10.
+On the netlists of commit e6999a9 (0.4 pF boost capacitors, clock generator without its stack capacitors), the same two-input run at tt took 520 seconds from its command to its last log line on a machine that ran one other single-threaded bench, or 17.9 seconds a period. That figure is wall time, read from the run's files, not a CPU count.
 
 A profile of that run, read from ngspice's statistics at the phase boundaries of one conversion's twelve periods, shows where a period goes:
 
