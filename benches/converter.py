@@ -34,6 +34,7 @@ TOP = "xdut vinp vinn vrefp vrefn vcm ibias clk samp conv exchange dh dl vdda 0 
 LOGIC = ("xctrl clk rst_n dh dl samp conv exchange valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0"
          " vddd 0 ctrl_cosim")
 LEVELS = [ROOT / "cells/mdac.spice", ROOT / "cells/burcyc.spice", ROOT / "benches/ctrl_cosim.spice"]
+WELLS = ROOT / "benches/burcyc_wells.spice"
 
 
 def input_volts(code):
@@ -145,6 +146,18 @@ def stressed_pairs(netlist, levels=LEVELS):
     return pairs
 
 
+def well_lines(nodes, include=WELLS):
+    """The wells' junctions, which must each land on two nodes of the simulated netlist."""
+    text = stress.load_netlist(include)
+    for line in text.splitlines():
+        words = line.lower().split()
+        if words and words[0].startswith("xwells_"):
+            strangers = [node for node in words[1:3] if node not in nodes]
+            if strangers:
+                raise ValueError(f"{' and '.join(strangers)} of {words[0]} are not nodes of the simulated netlist")
+    return text
+
+
 def voltage(node):
     """Quoted, so that an expression reads a node such as x1/n whole."""
     return "0" if node == "0" else f'v("{node}")'
@@ -189,7 +202,7 @@ def worst_pair(log, pairs):
     return values[index], list(pairs.values())[index]
 
 
-def deck(header, netlist, vdd, vddd, points, count, data, pairs, duty=0.5, common=VCM):
+def deck(header, netlist, vdd, vddd, points, count, data, pairs, wells, duty=0.5, common=VCM):
     waves = " ".join(probe(name) for name in ["valid", *BITS, *[f"xdut.{phase}" for phase in PHASES],
                                                *[f"xdut.xdrv.{flag}" for flag in FLAGS]])
     nodes = " ".join(probe(node) for node in sorted({node for pair in pairs for node in pair} - {"0"}))
@@ -234,6 +247,8 @@ rinn vinn_source vinn 500
 {LOGIC}
 
 .include {ROOT / "benches/code_pins.spice"}
+
+{wells}
 
 * bypass skips a device whose terminals moved less than the tolerance, which saves 13 %
 * of the run and moves the residue by 0.07 mV at the first hold (tt)
@@ -307,9 +322,10 @@ def main(argv=None):
 
     inputs, points = stimulus(codes)
     pairs = stressed_pairs(os.environ["SIGNOFF_NETLIST"])
+    wells = well_lines({node for pair in pairs for node in pair})
     data = folder / "converter.dat"
     (folder / "converter.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                              vdd, vddd, points, len(codes), data, pairs,
+                                              vdd, vddd, points, len(codes), data, pairs, wells,
                                               arguments.duty, arguments.input_common))
     done = subprocess.run(["ngspice", "-b", "converter.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "converter.log").write_text(done.stdout + done.stderr)

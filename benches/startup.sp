@@ -51,6 +51,7 @@ rinn vinn_source vinn 500
 xdut vinp vinn vrefp vrefn vcm ibias clk samp conv exchange dh dl vdda 0 burcyc
 xctrl clk rst_n dh dl samp conv exchange valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 vddd 0 ctrl_cosim
 .include code_pins.spice
+.include burcyc_wells.spice
 
 * bypass, as in the converter bench
 .options bypass=1

@@ -182,7 +182,7 @@ def test_reset_offset_parsed():
 
 def test_measure_lines_of_the_deck_parse():
     """The log of a deck made by the bench holds meas's own lines beside the echoed figures."""
-    deck = converter.deck("header.spice", "netlist.spice", 1.8, 1.8, converter.stimulus([37])[1], 1, "c.dat", {})
+    deck = converter.deck("header.spice", "netlist.spice", 1.8, 1.8, converter.stimulus([37])[1], 1, "c.dat", {}, "")
     measured = {line.split()[2] for line in deck.splitlines() if line.startswith("meas tran ")}
     log = "".join(f"{name}        =  -2.708220e-05 from=  3.066667e-06 to=  3.407080e-06\n" for name in measured)
     echoed = {name: float(index) for index, name in enumerate(converter.MEASURES)}
@@ -224,15 +224,51 @@ def test_worst_pair_garbled_value_fails():
 
 
 def test_every_mosfet_of_the_macro_has_its_pairs(tmp_path):
-    leaves = [path for path in sorted((ROOT / "cells").glob("*.spice")) if path.stem not in ("mdac", "burcyc")]
-    buffer = ".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\nX0 X a_27_47# VGND VNB sky130_fd_pr__nfet_01v8\n.ends\n"
-    cells = tmp_path / "cells.spice"
-    cells.write_text("* cells\n" + "\n".join(path.read_text() for path in leaves) + buffer)
-    pairs = converter.stressed_pairs(cells)
+    pairs = macro_pairs(tmp_path)
     assert len(pairs) > 1000
     assert all(first != second for first, second in pairs)
     assert any("xdut.xmdac.xarray.xsw.xina.xmng1" in where for where in pairs.values())
     assert ("0", "xctrl.xbuf_samp.a_27_47#") in pairs
+
+
+def macro_pairs(folder):
+    """Device pairs of the whole macro on its schematics."""
+    leaves = [path for path in sorted((ROOT / "cells").glob("*.spice")) if path.stem not in ("mdac", "burcyc")]
+    buffer = ".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\nX0 X a_27_47# VGND VNB sky130_fd_pr__nfet_01v8\n.ends\n"
+    cells = folder / "cells.spice"
+    cells.write_text("* cells\n" + "\n".join(path.read_text() for path in leaves) + buffer)
+    return converter.stressed_pairs(cells)
+
+
+def well_nodes():
+    lines = (ROOT / "benches/burcyc_wells.spice").read_text().splitlines()
+    return {node for line in lines if line.startswith("xwells_") for node in line.split()[1:3]}
+
+
+def test_wells_sit_on_every_bootstrapped_switch_of_the_extraction():
+    nodes = well_nodes() | {"vdda", "0"}
+    assert len(nodes) == 2 * 26 + 2
+    assert "xdut.xmdac.xarray_xsw_xina_well" in nodes
+    assert "xdut.xmdac.xarray_xexchange_xcop_top" in nodes
+    assert ".subckt wells well top vdda vss" in converter.well_lines(nodes)
+
+
+def test_wells_on_a_missing_node_fail():
+    with pytest.raises(ValueError, match="xdzb_top of xwells_xdzb"):
+        converter.well_lines(well_nodes() - {"xdut.xmdac.xarray_xsw_xdzb_top"})
+
+
+def test_wells_on_the_schematic_fail(tmp_path):
+    with pytest.raises(ValueError, match="not nodes"):
+        converter.well_lines({node for pair in macro_pairs(tmp_path) for node in pair})
+
+
+def test_wells_includes_are_the_generators(tmp_path):
+    (tmp_path / "benches").mkdir()
+    subprocess.run([sys.executable, str(ROOT / "scripts/wells.py"), "--root", str(tmp_path)], check=True)
+    for path in (tmp_path / "benches").iterdir():
+        assert path.read_text() == (ROOT / "benches" / path.name).read_text()
+    assert len(list((tmp_path / "benches").iterdir())) == 2
 
 
 FLAT = [CASES / "flat_levels.spice"]

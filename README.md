@@ -122,7 +122,9 @@ Each cell is one script in layout/ that places the kit's own devices with Magic'
 | mdac | assembly | ota and mdac_array |
 
 signoff/burcyc_core.toml checks the six cells at tt, ss_cold and ff_hot: DRC in KLayout and Magic, LVS with netgen, extraction, and one row on each cell alone (gain for the ota's cells, the extracted Cs/Cf for mdac_array and for the whole mdac).
-The locked rows in signoff/burcyc.toml simulate the extractions of ota_core, boost_n, boost_p and mdac_array, joined by cells/ota.spice and cells/mdac.spice, which carry no wire loads.
+The rows in signoff/burcyc.toml simulate the extraction of the whole mdac assembly, with the wires that join the ota and the array, wherever a bench holds the mdac level (converter, startup, settling and flag_timing).
+The ota, loop and switch benches simulate the extractions of ota_core, boost_n, boost_p and mdac_array, joined by cells/ota.spice, which carries no wire loads.
+The converter, startup, bootsw and mdac_sw benches add the junctions of the bootstrapped switches' isolated wells, which Magic does not extract, as linear capacitors from the drawn areas (benches/wells.spice).
 Every bus net of mdac_array runs between vss shields, so no coupling within a pair or from a clock or control passes 3 fF (design notes, Switch array wiring that slowed the residue).
 
 | cell | area (um2) | devices | wiring (fF) |
