@@ -20,6 +20,11 @@
 .param t_step=180n t_clock=300n half=416.667n gap=10n t_end={t_clock + gap + 5*half + 5n}
 .csparam t_start={t_start} t_stop={t_stop} t_end={t_end}
 
+* the default solver, because klu, which the configuration sets for the long benches,
+* stopped the transfer configuration at ss_cold with a time step too small on the array's
+* extraction, and the default solver runs these decks faster
+.option sparse
+
 * supplies and bias
 vdda vdda 0 {vdd}
 ibias 0 vbn 1u

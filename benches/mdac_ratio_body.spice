@@ -16,9 +16,11 @@ vvbn vbn 0 0.6
 vvinp vinp 0 {vcm}
 vvinn vinn 0 {vcm}
 
-* first step: dacp holds vrefp on bsa and vrefn on bsb
-vvrefp vrefp 0 pwl(0 {vcm} 1u {vcm} {1u+tramp} {vcm+step})
-vvrefn vrefn 0 pwl(0 {vcm} 1u {vcm} {1u+tramp} {vcm-step})
+* first step: the bottom plates move from vcm (dacz) to vrefp on bsa and vrefn on bsb
+* (dacp). The references stay still, because the switches from x to the top plates and
+* to the ota take their bootstrap from vrefn, so a step on vrefn would reach x through them.
+vvrefp vrefp 0 {vcm+step}
+vvrefn vrefn 0 {vcm-step}
 
 * second step: cfo holds op on bfa and on on bfb
 vop op 0 pwl(0 {vcm} 2u {vcm} {2u+tramp} {vcm+step})
@@ -30,8 +32,8 @@ vxo xo 0 pwl(0 0 200n 0 202n {vdd} 600n {vdd} 602n 0)
 vxob xob 0 pwl(0 {vdd} 200n {vdd} 202n 0 600n 0 602n {vdd})
 vtopx topx 0 pwl(0 0 200n 0 202n {vdd})
 vtopxb topxb 0 pwl(0 {vdd} 200n {vdd} 202n 0)
-vdacp dacp 0 pwl(0 0 200n 0 202n {vdd})
-vdacpb dacpb 0 pwl(0 {vdd} 200n {vdd} 202n 0)
+vdacp dacp 0 pwl(0 0 1005n 0 1007n {vdd})
+vdacpb dacpb 0 pwl(0 {vdd} 1005n {vdd} 1007n 0)
 vcfo cfo 0 pwl(0 0 200n 0 202n {vdd})
 vcfob cfob 0 pwl(0 {vdd} 200n {vdd} 202n 0)
 vins ins 0 0
@@ -42,8 +44,8 @@ vcso cso 0 0
 vcsob csob 0 {vdd}
 vdacn dacn 0 0
 vdacnb dacnb 0 {vdd}
-vdacz dacz 0 0
-vdaczb daczb 0 {vdd}
+vdacz dacz 0 pwl(0 0 200n 0 202n {vdd} 1u {vdd} 1002n 0)
+vdaczb daczb 0 pwl(0 {vdd} 200n {vdd} 202n 0 1u 0 1002n {vdd})
 vstraight_in straight_in 0 0
 vstraight_inb straight_inb 0 {vdd}
 vstraight_out straight_out 0 0

@@ -99,6 +99,11 @@ vvbn vbn 0 0.6
 * nodes that only open switches and capacitors reach, such as the ota's pins and vcmfb
 .option rshunt=1e12
 
+* the default solver, because klu, which the configuration sets for the long benches,
+* took about 40 newton iterations a time point on the array's extraction, 50 times the
+* run time of the default solver
+.option sparse
+
 * switches under test in the drawn array, with its capacitors and wiring
 .include array_held.spice
 

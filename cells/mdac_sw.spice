@@ -23,9 +23,12 @@ xcfb on bfb on cfo cfob vdda vss bootsw
 xcsa op bsa op cso csob vdda vss bootsw
 xcsb on bsb on cso csob vdda vss bootsw
 
-* sampling capacitor top plates, boosted from vcm because x must give up no charge
-xtxa xa ta vcm topx topxb vdda vss bootsw
-xtxb xb tb vcm topx topxb vdda vss bootsw
+* sampling capacitor top plates, boosted from a reference because x must give up no charge
+* The switches to x take vrefn, because a switch's isolated well sits on its reference
+* while it is on, and x dips about 0.45 V below vcm at the start of the transfer and the
+* amplify. On vcm the wells' junctions to x conducted at 85 C and took charge from x.
+xtxa xa ta vrefn topx topxb vdda vss bootsw
+xtxb xb tb vrefn topx topxb vdda vss bootsw
 xtca vcm ta vcm topcm topcmb vdda vss bootsw
 xtcb vcm tb vcm topcm topcmb vdda vss bootsw
 

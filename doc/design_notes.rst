@@ -63,6 +63,18 @@ Slow common-mode loop after power-up
    The switched capacitors are now 0.1 pF and the sensing capacitors 50 fF, so each refresh corrects about 40 % of the error.
    Shown by a transient of the OTA and CMFB with ideal phases at tt (hand run): the output common mode settles within 2 us.
 
+Wells of the switches on x forward biased when hot
+   With the converter on the extraction of the whole mdac and the wells' junctions added, a two-input run at ss_hot converted codes 37 and 986 as 40 and 984 (+3 and -2 LSB), and 39 and 984 at ff_hot. The same run without the junctions gave 38 and 985.
+   In the MDAC fixture at ss_hot the full-scale transfer came out 3.4 mV low (0.7758 V against 0.7792 V), and only the junctions of the output switches' wells moved it.
+   At the start of the transfer and the amplify, x steps away from vcm by up to half the input before the ota brings it back, and with those junctions loading the outputs it dipped to 0.39 V.
+   The switches on x (the top-plate switches and the exchange's input switches) held their isolated wells on vcm while on, so each well's junction to x was forward biased by about 0.46 V at 85 C and took charge from x on the side that dipped.
+   A copy of the extraction with only those wells moved to vrefn converted 37 and 985 at ss_hot.
+   The six switches now take their bootstrap reference, and with it their wells, from vrefn. The x reset switches keep vcm, since x sits on the outputs while they are on.
+   The two-input runs then convert 38 and 986 at tt, ss_cold, ss_hot and ff_cold, and 39 and 986 at ff_hot.
+   Their lower gate drive raised the converter's offset by about 0.4 LSB. P2's crossed amplify at ss_hot now comes out 1.6 mV above its mirror image, against 0.3 mV before, and the startup bench reads 713 for its input at 712.8 LSB, where it had read 712.
+   The capacitor-ratio fixture had stepped vrefn to move the b side's bottom plates, which now also reaches x through these switches' bootstraps and read 3 % off. It now holds both references still and switches the bottom plates from vcm to them.
+   Shown by two-input converter runs through signoff sim at the five corners, the MDAC fixture at ss_hot with the wells' junctions added to groups of switches in turn and with the extraction edited, and the ratio benches at tt, ss_cold and ff_hot.
+
 Comparator and clock generator
 ------------------------------
 
@@ -263,9 +275,9 @@ Sources of the gain error at the hot corners
    With gm near 79 uS that holds 0.34 mV on x, an in-place gain of 67 dB, where ota_ac gives 99 to 102 dB with no load, and it sets the finite-gain row.
    The references' 50 ohm carry the ladder's 3.3 to 4.0 uA, which shortens the dac step by 0.04 to 0.05 % and hides about half an LSB of the rest.
 
-   No change in cells/ mends the two couplings, since both lie in the drawn mdac_array.
-   The assembly's joining wires, which no row simulates, run amp_inn beside amp_op for about 5 um more.
-   The mend is in the layout: neutralize or shield the output to x couplings, take the Cs stubs out with them, and keep amp_inn and amp_op apart at the ota's pins.
+   Both couplings lie in the drawn mdac_array, so their mend is in the layout.
+   amp_inn and amp_op are now kept apart by vss shields, with the rest of the ota's inputs and outputs (see Ota inputs beside its outputs in the assembly).
+   The output to x couplings are still to be neutralized or shielded, with the Cs stubs taken out with them.
    The leakage from the outputs lies in the bootstrapped switch's own devices, so its mend belongs to that cell.
    Shown by hand runs of the MDAC fixture with forced digits at ff_hot and ss_hot (at the nominal clock, with a 4T clock and a long P3 hold, with exchange held low, with ideal sources and with the neutralizing capacitors), by the current into the array's ota pins and by two-input converter runs at ff_hot and ss_hot.
 
@@ -306,6 +318,18 @@ Deep n-well junction on the boost node
    The isolated p-well's junction to the deep n-well (45 to 66 fF) now sits between the well and vdda, and at turn-on the well lagged the gate through xmw1 (w = 0.42), which put 1.99 V from xmng1's gate to the well.
    xmw1 is now 1 um wide, which brought the worst pair back to 1.70 V at ss_hot and ss_cold and 1.80 V at tt in the same bench.
    Shown by the bootsw bench with the junctions added as linear capacitors at their ss_hot values (hand runs; the kit's diode subcircuits did not converge there), areas from the drawn cell and junction values from the kit's diode models.
+
+Ota inputs beside its outputs in the assembly
+   On the extraction of the whole mdac assembly, a two-input converter run at tt converted codes 37 and 986 as 41 and 982 (+4 and -4 LSB), where the leaves joined without wire loads had converted 38 and 986.
+   The ota's lower bus ran the inn track beside op for about 36 um, and the array's facing stubs and the joining wires ran amp_inn beside amp_op too, so the mdac's extraction held 3.55 fF from amp_inn to amp_op against 0.1 to 0.3 fF for the other input to output pairs.
+   Capacitance from an output into one input adds to that side's feedback capacitor, which lowers the transfer gain, the residue gain and the dac step, and the converter has no trim.
+   No row saw it, because the converter benches simulated the leaves joined by cells/ota.spice and cells/mdac.spice, and the ratio benches keep the exchange switches open.
+   The converter, startup, settling and flag_timing benches now simulate the mdac assembly's extraction, and the converter and startup decks add the wells' junctions.
+   The ota's four signal tracks now run outputs above inputs (op, on, inn, inp) with vss on both sides of each, in the ota's bus, the joining wires and the array's facing stubs, and the bottom boosters moved 3.5 um down to make room.
+   The array's column gives the lowest pin the rightmost rise, so no rise crosses another net's stub.
+   The mdac's extraction now holds 0.12 fF from amp_inn to amp_op and 0.29 fF from amp_inp to amp_on, most of it in ota_core's own channels.
+   The same two-input run converts 38 and 986 at tt, ss_cold and ff_cold, 39 and 984 at ff_hot, and 40 and 984 at ss_hot, which the next fix mends (see Wells of the switches on x forward biased when hot).
+   Shown by two-input converter runs through signoff sim at the five corners before and after, and by DRC, LVS and extraction of the six core cells (signoff run signoff/burcyc_core.toml, SIGNOFF PASS).
 
 Capacitor ratio pulled by the bus
    The first extraction gave Cs/Cf of 0.99 and 0.98, with op, on and bfb coupling into x.
@@ -384,6 +408,12 @@ Loop benches on the real switches
    Tones with one or two cycles in the window, or a settle of 180 ns at a low crossover, read up to 2.2 degrees high. The tones start at two cycles and the settle is 300 ns.
    Against reference runs with a 0.25 ns step and a window of 1.6 to 2.4 us, the benches read within 0.6 degrees.
    Shown by diff_loop and cm_loop at the five corners, on the schematic of mdac_array and on its extraction.
+
+Newton stalls of klu on the array's extraction
+   After the switches to x moved their bootstrap to vrefn, the mdac_sw bench ran its first 83 ns in 106 s at tt instead of 1.9 s, with 32,000 Newton iterations for 771 time points against 465 for 144, and diff_loop stopped in the transfer configuration at ss_cold with a time step too small.
+   The same deck with the default solver ran in 2.5 s, and the extraction with either half of vrefn's new wiring capacitance removed ran normally with klu, so the stall lies in klu's factoring and not in the circuit.
+   mdac_sw and the loop fixture set the default solver. diff_loop then runs all four configurations at ss_cold in 75 s, and reads 82.5 degrees there.
+   Shown by hand runs of the mdac_sw deck over its first 83 ns at tt with each solver and netlist, and by mdac_sw, diff_loop and cm_loop at the five corners.
 
 Core gain measured with ideal boosters
    The row on ota_core alone held each cascode gate with an ideal amplifier of gain 1000 that put the cascode's source on vrp or vrn, so it measured a boosted core that no drawn block can give.

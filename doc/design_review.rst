@@ -221,3 +221,8 @@ Findings 14 and 15 concern the model, which is not written yet, so their fixes a
      - serious
      - The x switches drew their bootstrap from the outputs and pulled them 0.12 V down as they opened, so x was sampled while slewing. They now take it from vcm. The converter bench prints its own OTA's offset, read in reset, beside its offset.
      - row dc_inputs_mismatch; ``make mismatch-runs`` records each sample's offset beside its OTA's offset (doc/mismatch.rst)
+   * - 22
+     - Converter rows ran the leaves without the assemblies' wiring, which ran inn beside op (3.55 fF) and converted code 37 as 41.
+     - serious
+     - Shielded ota inputs and outputs, rows on the mdac's extraction with the wells' junctions.
+     - dc_inputs rows, startup

@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] tracks.tcl]
+source [file join [file dirname [info script]] mdac_bus.tcl]
 set root [file dirname [file dirname [info script]]]
 drc off
 gds noduplicates true
@@ -20,12 +21,11 @@ getcell ota child 0 0 parent ${ota_x}um 0
 identify xota
 set placed [box values]
 select clear
-if {abs([magic::i2u [lindex $placed 0]] - $ota_x) > 0.01 || abs([magic::i2u [lindex $placed 1]] + 29.8) > 0.01} {
+if {abs([magic::i2u [lindex $placed 0]] - $ota_x) > 0.01 || abs([magic::i2u [lindex $placed 1]] + 33.3) > 0.01} {
     error "xota placed at $placed"
 }
 
-set joined {vss -0.8 vdda -1.5 vbn -6.4 vcmfb -7.1 amp_inp -7.8 amp_inn -8.5 amp_op -9.2 amp_on -9.9}
-foreach {net y} $joined {
+foreach y [concat [dict values $facing] $facing_shields] {
     rect metal2 [expr {$array_right - 0.5}] [expr {$y - 0.15}] [expr {$ota_x + 0.6}] [expr {$y + 0.15}]
 }
 

@@ -19,8 +19,8 @@ set leaves {
 
 # switches: in, out, ref, ctl, ctlb
 set switches {
-    xtxa {xa ta vcm topx topxb}
-    xtxb {xb tb vcm topx topxb}
+    xtxa {xa ta vrefn topx topxb}
+    xtxb {xb tb vrefn topx topxb}
     xtca {vcm ta vcm topcm topcmb}
     xtcb {vcm tb vcm topcm topcmb}
     xina {vinp bsa vinp ins insb}
@@ -37,10 +37,10 @@ set switches {
     xdzb {vcm bsb vcm dacz daczb}
     xxoa {op xa vcm xo xob}
     xxob {on xb vcm xo xob}
-    xsin {xa amp_inn vcm straight_in straight_inb}
-    xcin {xa amp_inp vcm crossed_in crossed_inb}
-    xsip {xb amp_inp vcm straight_in straight_inb}
-    xcip {xb amp_inn vcm crossed_in crossed_inb}
+    xsin {xa amp_inn vrefn straight_in straight_inb}
+    xcin {xa amp_inp vrefn crossed_in crossed_inb}
+    xsip {xb amp_inp vrefn straight_in straight_inb}
+    xcip {xb amp_inn vrefn crossed_in crossed_inb}
     xsop {op amp_op amp_op straight_out straight_outb}
     xcon {on amp_op amp_op crossed_out crossed_outb}
     xson {on amp_on amp_on straight_out straight_outb}
@@ -96,9 +96,6 @@ set rails [dict create \
     vss,upper [tcl::mathfunc::max {*}$shields] vss,lower [tcl::mathfunc::min {*}$shields] \
     vdda,upper [tcl::mathfunc::max {*}$supplies] vdda,lower [tcl::mathfunc::min {*}$supplies]]
 set internal {xa xb ta tb bsa bsb bfa bfb}
-
-# pins toward the ota at the heights of its own bus
-set facing {vss -0.8 vdda -1.5 vbn -6.4 vcmfb -7.1 amp_inp -7.8 amp_inn -8.5 amp_op -9.2 amp_on -9.9}
 
 proc cell_of {name} {
     global switches others
@@ -260,10 +257,11 @@ foreach {net x y} $risers {
     }
 }
 
-# the column toward the ota, a vss rise between every two nets that rise in it
+# the column toward the ota, a vss rise between every two nets that rise in it. The lowest
+# pin takes the rightmost rise, so that no rise crosses another net's stub.
 set column_x [expr {$right_edge - 1.0}]
 set lowest -0.8
-foreach {net y} $facing {
+foreach {net y} [lsort -stride 2 -index 1 -real $facing] {
     if {$net eq "vss" || $net eq "vdda"} continue
     set track_y [dict get $tracks $net]
     rect metal3 [expr {$column_x - 0.15}] [expr {min($track_y, $y)}] [expr {$column_x + 0.15}] [expr {max($track_y, $y)}]
@@ -275,9 +273,20 @@ foreach {net y} $facing {
     set column_x [expr {$column_x - 1.6}]
 }
 set top [dict get $rails vss,upper]
+set rises {}
 for {set x [expr {$right_edge - 1.8}]} {$x > $column_x} {set x [expr {$x - 1.6}]} {
     rect metal3 [expr {$x - 0.15}] [expr {$lowest - 0.165}] [expr {$x + 0.15}] [expr {$top + 0.165}]
     via $x $top 2 3
+    lappend rises $x
+}
+
+# shields between the stubs, on every vss rise
+foreach y $facing_shields {
+    rect metal2 [expr {[tcl::mathfunc::min {*}$rises] - 0.19}] [expr {$y - 0.15}] \
+        [expr {$right_edge + 0.19}] [expr {$y + 0.15}]
+    foreach x $rises {
+        via $x $y 2 3
+    }
 }
 
 # signal tracks on metal2, from their first to their last drop

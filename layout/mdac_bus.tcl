@@ -12,3 +12,8 @@ set bus_order {
     vss bsb vss bfb vss tb vss - on - vss - - xb - - vss
     - - dacn vinn vdda vss
 }
+
+# pins toward the ota at the heights of its own lower bus, outputs above inputs so that no
+# drop of the ota crosses the other kind's track, and the vss shields around each of the four
+set facing {vss -0.8 vdda -1.5 vbn -6.4 vcmfb -7.1 amp_op -8.5 amp_on -9.9 amp_inn -11.3 amp_inp -12.7}
+set facing_shields {-7.8 -9.2 -10.6 -12.0 -13.4}

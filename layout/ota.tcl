@@ -29,8 +29,8 @@ proc leaf {cell name x y {flip 0}} {
 leaf ota_core xcore 0 0
 leaf boost_p xbpp 0 58.6
 leaf boost_p xbpn 45.0 58.6
-leaf boost_n xbnp 0 -10.4 1
-leaf boost_n xbnn 45.0 -10.4 1
+leaf boost_n xbnp 0 -13.9 1
+leaf boost_n xbnn 45.0 -13.9 1
 
 # each leaf pin, at its x, drops on metal3 to its net's track in the bus between the rows
 set pins_top {
@@ -47,8 +47,12 @@ set pins_bottom {
 }
 set tracks_bottom {
     vss -0.8 vdda -1.5 vbp -2.2 vrn -2.9 np -3.6 nn -4.3 gnp -5.0 gnn -5.7
-    vbn -6.4 vcmfb -7.1 inp -7.8 inn -8.5 op -9.2 on -9.9
+    vbn -6.4 vcmfb -7.1 op -8.5 on -9.9 inn -11.3 inp -12.7
 }
+
+# vss shields on both sides of each input and output track, because an output's coupling
+# into an input along the bus and the joining wires adds to one side's feedback capacitor
+set shields_bottom {-7.8 -9.2 -10.6 -12.0 -13.4}
 set ports {inp inn op on vcmfb vbn vbp vrn vrp vcb vdda vss}
 
 proc bus {pins tracks edges} {
@@ -78,8 +82,18 @@ proc bus {pins tracks edges} {
     }
 }
 
-bus $pins_bottom $tracks_bottom {xcore 0.165 xbnp -10.565 xbnn -10.565}
+bus $pins_bottom $tracks_bottom {xcore 0.165 xbnp -14.065 xbnn -14.065}
 bus $pins_top $tracks_top {xcore 50.535 xbpp 58.765 xbpn 58.765}
+
+# shields from the ports' edge past the input pins' drops, tied by one strap to vss
+set strap_x 4.0
+foreach y $shields_bottom {
+    rect metal2 0.21 [expr {$y - 0.15}] 41.0 [expr {$y + 0.15}]
+    via $strap_x $y 2 3
+}
+rect metal3 [expr {$strap_x - 0.15}] [expr {[tcl::mathfunc::min {*}$shields_bottom] - 0.165}] \
+    [expr {$strap_x + 0.15}] -0.635
+via $strap_x -0.8 2 3
 
 # vss on a substrate tap under its track
 vss_tap 2.0 -0.8 1.0 1.5
