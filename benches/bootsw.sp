@@ -82,7 +82,7 @@ von on_source 0 pwl(0 0.90
 ron on_source on 500
 
 * switches under test: the four input switches onto the bottom plates and, boosted
-* from vcm, the top-plate switches onto x
+* from vrefn, the top-plate switches onto x
 .include array_held.spice
 
 * the plates start at their inputs, because while the switches are off only leakage sets their level
@@ -120,7 +120,7 @@ write stress.raw
 
 linearize vinp vinn xdut.bsa xdut.bfa xdut.bsb xdut.bfb xdut.ta xdut.tb xdut.xa xdut.xb
 let ron_max = 0
-let ron_vcm_max = 0
+let ron_top_max = 0
 let k = 0
 while k < 6
   let plus = floor((k*tclk + tplus)/tstep)
@@ -146,19 +146,19 @@ while k < 6
   echo "ron_ohm = $&ron_fa"
   echo "ron_ohm = $&ron_sb"
   echo "ron_ohm = $&ron_fb"
-  echo "* xa = $&level_xa V, xb = $&level_xb V, ref on vcm"
-  echo "ron_vcm_ohm = $&ron_ta"
-  echo "ron_vcm_ohm = $&ron_tb"
+  echo "* xa = $&level_xa V, xb = $&level_xb V, ref on vrefn"
+  echo "ron_top_ohm = $&ron_ta"
+  echo "ron_top_ohm = $&ron_tb"
   foreach ron ron_sa ron_fa ron_sb ron_fb
     let ron_max = ron_max + ($ron - ron_max)*($ron gt ron_max)
   end
   foreach ron ron_ta ron_tb
-    let ron_vcm_max = ron_vcm_max + ($ron - ron_vcm_max)*($ron gt ron_vcm_max)
+    let ron_top_max = ron_top_max + ($ron - ron_top_max)*($ron gt ron_top_max)
   end
   let k = k + 1
 end
 echo "ron_max_ohm = $&ron_max"
-echo "ron_vcm_max_ohm = $&ron_vcm_max"
+echo "ron_top_max_ohm = $&ron_top_max"
 .endc
 
 .end

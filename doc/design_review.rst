@@ -78,7 +78,7 @@ Second review
    * - 1
      - Plain transmission gates on the outputs, x and vcm turn off near mid-swing at ss_cold, so Cf's feedback path opens.
      - serious
-     - Every switch on the inputs, outputs, x, vcm and vrefp is a bootstrapped NMOS whose gate follows its reference by about 0.8 vdda. The x switches take their bootstrap from vcm, so x gives up no charge.
+     - Every switch on the inputs, outputs, x, vcm and vrefp is a bootstrapped NMOS whose gate follows its reference by about 0.8 vdda. The switches on x take their bootstrap from a fixed reference, so x gives up no charge.
      - mdac_sw bench prints the worst path resistance over 0.45 to 1.25 V at every corner (row mdac_sw_paths)
    * - 2
      - The offset left by the holds makes some fixed-seed converter samples miss 2 LSB, and no row sees it.
