@@ -53,8 +53,8 @@ Every row holds at every crossing.
 Two of the OTA's own budgets, which no row holds, are missed at the hot crossings: gm falls to 77 uS (budget 85 uS) at ff_hot_low_rchigh and sf_hot_low, and the unity-gain frequency to 14.3 MHz (budget 15 MHz) at ff_hot_low_rchigh.
 Residue settling at the crossings is in the third table.
 The worst crossing is ss_cold_rclow, where the booster loops keep the least phase margin (62.8 degrees).
-The whole converter at ss_cold_rclow (``make crossing-converter``, run by hand on the schematic netlists of commit f727c42) converts all ten inputs exactly: every error is 0 LSB, the analog power is 52.6 uW and the least flag margin 0.74 ns.
-Its device-stress margin is -0.49 V, the same open item as at the locked corners.
+The whole converter at ss_cold_rclow (``make crossing-converter``) was run by hand on the schematic netlists of commit f727c42, before the mdac was drawn: every error was 0 LSB, the analog power 52.6 uW, the least flag margin 0.74 ns and the device-stress margin -0.49 V, the same open item as at the locked corners.
+The current core, the extraction of the drawn mdac assembly with the switches on x boosted from vrefn, has not been run at this crossing.
 
 The bootstrapped switch failed at fs_cold_low before its redesign: its gate never rose, and the switch stayed at 44 kohm.
 The clock generator's long-channel delays left 0.48 to 0.58 V of stress at every crossing before they were replaced by resistor and MIM sections.
@@ -242,7 +242,8 @@ Duty cycle and input common mode
 
 ``make duty-sweep`` converts the ten inputs at ss_hot with the clock high for 45 % and for 55 % of the period.
 ``make common-mode-runs`` converts them with the inputs' common mode at vcm - 50 mV and vcm + 50 mV, at ss_cold and at ff_hot.
-Both were run by hand on the schematic netlists of commit f727c42, with every run of the converter bench converting the ten inputs.
+Both were run by hand on the schematic netlists of commit f727c42, before the mdac was drawn, with every run of the converter bench converting the ten inputs.
+The current core has not been run at these duty cycles and common modes.
 
 .. list-table:: Converter at other duty cycles and input common modes
    :header-rows: 1
@@ -290,6 +291,6 @@ Both were run by hand on the schematic netlists of commit f727c42, with every ru
      - -0.52 LSB
      - 0.36 ns
 
-Every input stays within 1 LSB of ideal, against the 2 LSB of the dc_inputs row.
+In these runs every input stayed within 1 LSB of ideal, against the 2 LSB of the dc_inputs row, a margin of that schematic alone: the current core reaches 2 LSB at ff_hot with the common mode at vcm (README, Results, from the clean-clone CI run of 694e32b).
 The device-stress margin of these runs lies between -0.40 V and -0.56 V (the worst at ss_cold with the common mode at 0.90 V), the same open item as at the locked corners.
 The settling bench reads each phase 350 ns after it starts, which is what 45 % duty leaves once the gap and the early lead (at most 23.6 ns at ss_cold) are taken off.

@@ -226,3 +226,8 @@ Findings 14 and 15 concern the model, which is not written yet, so their fixes a
      - serious
      - Shielded ota inputs and outputs, rows on the mdac's extraction with the wells' junctions.
      - dc_inputs rows, startup
+   * - 23
+     - The README named no source for the references, whose vrefn carries the x switches' charge; two converter records described earlier cores.
+     - moderate
+     - The Ports table names the converter runs' source; the records name their commits.
+     - README, Ports

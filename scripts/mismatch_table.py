@@ -1,7 +1,11 @@
 #!/usr/bin/env python3
 """Writes the table of fixed-seed converter runs from the sample logs of a signoff sim run.
 
-    python3 scripts/mismatch_table.py build/mismatch --samples 16
+    python3 scripts/mismatch_table.py build/mismatch --samples 16 --commit 1234abc \
+        --netlists "the extraction of the drawn mdac assembly and the schematics of the other blocks"
+
+The record names the commit and the netlists that the run simulated, since its figures hold for that
+core alone.
 """
 
 import argparse
@@ -104,7 +108,18 @@ def figure(value):
     return "none" if value is None else f"{value:+.2f}"
 
 
-def document(table, run):
+def opening(commit, netlists):
+    """The record's first paragraph: what was run, and where the current fixed-seed figure is."""
+    commit, netlists = commit.strip(), netlists.strip()
+    if not commit or not netlists:
+        raise TableError("the record needs the commit and the netlists that the run simulated")
+    return (f"These samples were run on commit {commit}, on {netlists}. "
+            "A later core is not in this record until the runs are made again on it; "
+            "the three fixed-seed samples that CI runs on every commit are in the README's results table "
+            "(row dc_inputs_mismatch).")
+
+
+def document(table, run, commit, netlists):
     codes = ", ".join(str(code) for code in table[0].ideal)
     failed = sum(not sample.passed for sample in table)
     header = ["seed", "worst error (LSB)", "offset (LSB)", "gain error (LSB)", "ota offset (mV)",
@@ -118,6 +133,8 @@ def document(table, run):
         "",
         "Converter under mismatch",
         "========================",
+        "",
+        opening(commit, netlists),
         "",
         f"Each row is one transistor-level run of the whole converter at {table[0].corner} with its own fixed-seed "
         f"draw of the kit's mismatch. It converts the inputs at the centres of codes {codes}. "
@@ -144,12 +161,15 @@ def main(argv=None):
     parser.add_argument("run", type=Path, help="the --out folder of signoff sim")
     parser.add_argument("--bench", default="converter_mismatch")
     parser.add_argument("--samples", type=int, required=True, help="samples that the run must hold")
+    parser.add_argument("--commit", required=True, help="the commit whose core the run simulated")
+    parser.add_argument("--netlists", required=True, help="the netlists that the run simulated, in words")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/mismatch.rst")
     arguments = parser.parse_args(argv)
     try:
         if arguments.samples < 1:
             raise TableError("at least one sample is needed")
-        text = document(read_run(arguments.run, arguments.bench, arguments.samples), arguments.run)
+        table = read_run(arguments.run, arguments.bench, arguments.samples)
+        text = document(table, arguments.run, arguments.commit, arguments.netlists)
     except (TableError, OSError, UnicodeDecodeError) as error:
         print(f"mismatch_table: {error}", file=sys.stderr)
         return 1

@@ -5,6 +5,11 @@ MISMATCH_CODES ?= 37,140,243,347,450,573,676,780,883,986
 MISMATCH_RUN ?= build/mismatch
 MISMATCH_DOC ?= doc/mismatch.rst
 MISMATCH_CORES ?= 2
+# the record names the core it was run on: the commit, marked dirty if the tree differs from it,
+# and the netlists that the converter_mismatch bench of signoff/burcyc.toml simulates
+MISMATCH_COMMIT ?= $(shell git describe --always --dirty --abbrev=7)
+MISMATCH_NETLISTS ?= the extraction of the drawn mdac assembly with the wells' junctions, and the schematics \
+	of the other blocks
 
 .PHONY: mismatch-runs
 
@@ -15,7 +20,7 @@ mismatch-runs: cosim
 	-signoff sim $(MISMATCH_CONFIG) $(MISMATCH_BENCH) --corner tt --samples $(MISMATCH_SAMPLES) \
 		-D mismatch_codes=$(MISMATCH_CODES) --out $(MISMATCH_RUN) -j $(MISMATCH_CORES)
 	python3 scripts/mismatch_table.py $(MISMATCH_RUN) --bench $(MISMATCH_BENCH) --samples $(MISMATCH_SAMPLES) \
-		--out $(MISMATCH_DOC)
+		--commit "$(MISMATCH_COMMIT)" --netlists "$(MISMATCH_NETLISTS)" --out $(MISMATCH_DOC)
 
 SWEEP_RUN ?= build/sweeps
 

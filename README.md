@@ -21,8 +21,8 @@ A conversion takes twelve periods of the 1.2 MHz clock: P1 samples the input and
 | vddd | supply | 1.8 V (1.7 to 1.9 V) | logic and its output buffers |
 | vss | ground | 0 V | one ground for both supplies |
 | vinp, vinn | input | vcm +- 0.4 V, common mode vcm +- 50 mV | full scale +-0.8 V differential |
-| vrefp, vrefn | input | 1.25 V, 0.45 V | Vref = 0.8 V |
-| vcm | input | 0.85 V | common mode of the input and of the OTA outputs |
+| vrefp, vrefn | input | 1.25 V, 0.45 V, each from a source of at most 50 ohm with 20 pF to vss at the pin | Vref = 0.8 V |
+| vcm | input | 0.85 V, from a source of at most 50 ohm with 20 pF to vss at the pin | common mode of the input and of the OTA outputs |
 | ibias | input | 1 uA into the pin | bias reference, sunk by a diode-connected nfet |
 | clk | input | 1.2 MHz, 45 to 55 % duty | master clock |
 | rst_n | input | vddd | logic reset, active low, released through two flops on clk |
@@ -32,6 +32,7 @@ A conversion takes twelve periods of the 1.2 MHz clock: P1 samples the input and
 The code of each conversion is presented at the rising clk that opens the next P1.
 rst_n clears the logic at once. The first P1 opens at the third clk rise after the release, or one rise earlier or later when the release falls within the flops' recovery or removal time of a rise.
 With samp and conv both low (reset) the OTA sits in unity feedback through the x switches, which open only in the non-overlap gaps so that their bootstraps recharge, and every input and DAC switch is open.
+The switches on x draw their bootstrap charge from vrefn, so that pin carries their charge at each clock edge besides the DAC's; the 20 pF at each reference pin that the Ports table asks for, as in every converter run here, delivers it.
 
 The OTA samples its own offset in P1, but every hold adds it again through the sampling capacitor's top plate.
 The logic's third flag, exchange, crosses the OTA's input and output pairs in the amplify phase of P2 alone, so the offset enters the first residue with the opposite sign and the input-referred sum falls to about 1/1024 of the offset.
@@ -100,11 +101,11 @@ Longer runs, whose results are recorded in doc/, are make targets outside CI:
 
 | target | what it runs | record |
 |---|---|---|
-| `make mismatch-runs` | the converter at tt over 16 fixed-seed mismatch samples of the ten inputs | doc/mismatch.rst, run on commit e123dc7: all 16 samples within 1 LSB, offsets +0.10 to +0.70 LSB, gain errors -1.22 to -1.81 LSB |
-| `make duty-sweep` | the converter at ss_hot with 45 and 55 % clock duty | doc/corners.rst |
-| `make common-mode-runs` | the converter at ss_cold and ff_hot with the inputs' common mode at vcm +- 50 mV | doc/corners.rst |
-| `make crossings` | each block's shortest bench at the seven crossings of the specification's ranges | doc/corners.rst |
-| `make crossing-converter` | the converter at the worst crossing, ss_cold_rclow | doc/corners.rst |
+| `make mismatch-runs` | the converter at tt over 16 fixed-seed mismatch samples of the ten inputs | doc/mismatch.rst, run on commit e123dc7, an earlier core that its opening lines name; the current core has run only the three samples of the results table |
+| `make duty-sweep` | the converter at ss_hot with 45 and 55 % clock duty | doc/corners.rst, run on the schematics of commit f727c42 |
+| `make common-mode-runs` | the converter at ss_cold and ff_hot with the inputs' common mode at vcm +- 50 mV | doc/corners.rst, run on the schematics of commit f727c42 |
+| `make crossings` | each block's shortest bench at the seven crossings of the specification's ranges | doc/corners.rst, run on the schematics before the mdac was drawn |
+| `make crossing-converter` | the converter at the worst crossing, ss_cold_rclow | doc/corners.rst, run on the schematics of commit f727c42 |
 
 Tools used, all present on the machine: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, Magic, netgen, the sky130A PDK under $PDK_ROOT, KLayout's Python module, Python 3 with numpy, scipy and pytest (installed by .ci/run).
 
